@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+"""Channel benches"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import range_map  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PERIOD = 1e-3
+FIRST_EDGE = 0.5e-3
+MAX_CLOCKS = 20
+TRIM_OHM = 1.0e6
+OPEN_OHM = 1.0e12
+SETTLE_OHM = 50.0e6
+SETTLE_FARAD = 2e-12
+SUPPLY_OHM = 1.0e6
+RESULT_BITS = ["flag2", "flag1", "flag0"] + [f"code{i}" for i in range(7, -1, -1)]
+FIGURE = re.compile(r"^(bench_\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_value(text):
+    """Turn an SI-suffixed SPICE number into a float."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(meg|[fpnumkgt]?)\w*", text.strip().lower())
+    if not match:
+        raise BenchError(f"cannot read the value {text!r}")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def parse_figures(text):
+    """Collect the bench_ lines that the deck printed."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)[len("bench_"):]] = float(match.group(2))
+    return figures
+
+
+def decode(figures, suffix=""):
+    """Flag and code from the sampled result bits."""
+    bits = []
+    for name in RESULT_BITS:
+        key = name + suffix
+        if key not in figures:
+            raise BenchError(f"the deck printed no {key}")
+        bits.append(1 if figures[key] > 0.5 else 0)
+    flag = bits[0] * 4 + bits[1] * 2 + bits[2]
+    code = sum(bit << (7 - i) for i, bit in enumerate(bits[3:]))
+    return flag, code
+
+
+class Corner:
+    """What signoff hands a command bench."""
+
+    def __init__(self, environ):
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+            if not environ.get(key):
+                raise BenchError(f"{key} is not set")
+        self.header = environ["SIGNOFF_HEADER"]
+        self.netlist = environ["SIGNOFF_NETLIST"]
+        self.folder = environ["SIGNOFF_DIR"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.rsense_text = environ.get("SIGNOFF_RSENSE", "")
+        self.rsense = None
+        self.name = environ.get("SIGNOFF_CORNER", "unknown")
+
+
+def build_logic(folder):
+    """Compile the range-select logic for d_cosim."""
+    target = os.path.join(folder, "ladder_sar.vvp")
+    sources = [os.path.join(ROOT, "rtl", "ladder_sar.sv"),
+               os.path.join(ROOT, "benches", "lib", "ladder_sar_cosim.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "ladder_sar_cosim", "-o", target] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed:\n" + result.stderr)
+    return target
+
+
+def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra="",
+                    temp=None, vdd=None, csense_switch=None):
+    """A transient of the whole channel with the logic in the loop."""
+    vdd_value = corner.vdd if vdd is None else vdd
+    lines = [
+        "* oshen-ladder conversion",
+        f".include {corner.header}",
+    ]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines += [
+        f".include {corner.netlist}",
+        f".include {os.path.join(ROOT, 'circuits', 'oshen_ladder.sp')}",
+        f".include {os.path.join(ROOT, 'benches', 'lib', 'logic_io.sp')}",
+        # ivlng cuts a path at its first dot, so the logic is named relative to the run folder
+        f'.model ladder_sar_model d_cosim simulation="ivlng" sim_args=["{os.path.basename(logic)}"]',
+        "",
+        "* Supply, clock, common mode and reference current through real impedances",
+        "VSUP vdd_source 0 {vdd}",
+        "RSUP vdd_source vdd 0.5",
+        f"VCLK clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE} 10n 10n {PERIOD / 2 - 10e-9} {PERIOD})",
+        "RCLK clk_source clk 1k",
+        "VVCM vcm_source 0 0.9",
+        "RVCM vcm_source vcm 1k",
+        "IREF iref 0 1.024u",
+        "RIREF iref 0 1G",
+        "",
+        "* Reset and start pulses",
+        "VRST rst_source 0 pwl(0 0 0.2m 0 0.21m {vdd})",
+        "RRST rst_source rst_n 1k",
+    ]
+    pwl = ["0 0"]
+    for edge in starts:
+        rise, fall = edge - 0.3 * PERIOD, edge + 0.3 * PERIOD
+        pwl += [f"{rise:.6g} 0", f"{rise + 10e-9:.6g} {{vdd}}", f"{fall:.6g} {{vdd}}", f"{fall + 10e-9:.6g} 0"]
+    lines += [
+        f"VSTART start_source 0 pwl({' '.join(pwl)})",
+        "RSTART start_source start 1k",
+        "",
+        "* Sensor with the pin capacitance",
+        "VSENSE sense sensor 0",
+        f"RSENSOR sensor 0 {rsense:.6g}",
+        "CPIN sensor 0 5p",
+    ]
+    if csense_switch is not None:
+        farad, close_at = csense_switch
+        lines += [
+            "* Sensor capacitance switched in for the second conversion",
+            f"VCAP cap_control 0 pwl(0 0 {close_at:.6g} 0 {close_at + 1e-6:.6g} 1)",
+            "SCAP sensor cap_node cap_control 0 cap_switch",
+            ".model cap_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)",
+            f"CSENSOR cap_node 0 {farad:.6g}",
+        ]
+    lines += [
+        "",
+        "* Channel and logic",
+        "XCHAN vdd 0 sense vcm iref clk cmp d7 d6 d5 d4 d3 d2 d1 d0 b7 b6 b5 b4 b3 b2 b1 b0",
+        "+ enr eni selm sell enp selv oshen_ladder",
+        "XLOGIC clk rst_n start cmp d7 d6 d5 d4 d3 d2 d1 d0 b7 b6 b5 b4 b3 b2 b1 b0",
+        "+ enr eni selm sell enp selv flag2 flag1 flag0 code7 code6 code5 code4 code3 code2 code1 code0",
+        "+ done vdd 0 sar_logic",
+        "",
+        ".options method=gear",
+        f".tran 1u {tstop:.6g} 0 5u",
+        ".control",
+        "set num_threads=1",
+        "save v(done) v(sense) v(flag2) v(flag1) v(flag0) v(code7) v(code6) v(code5) v(code4)"
+        " v(code3) v(code2) v(code1) v(code0) i(vsup) i(vsense)",
+    ]
+    if stop_on_done:
+        lines.append(f"stop when v(done) > {0.8 * vdd_value:.4g}")
+    lines += ["run", extra, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sample_lines(at, suffix=""):
+    """Control lines that print the result bits at one time."""
+    lines = []
+    for name in RESULT_BITS + ["done"]:
+        lines.append(f"meas tran bench_{name}{suffix}_v find v({name}) at={at:.6g}")
+        lines.append(f"let bench_{name}{suffix} = bench_{name}{suffix}_v / {{vdd_level}}")
+        lines.append(f"print bench_{name}{suffix}")
+    return lines
+
+
+def run_deck(folder, name, deck):
+    """Run one ngspice deck in the corner's folder and return its figures."""
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    log = os.path.join(folder, name + ".log")
+    print(f"running {name} in {folder}", flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {name}; see {log}")
+    for marker in ("Error", "error:", "simulation interrupted", "Timestep too small"):
+        if marker in text and "bench_" not in text:
+            raise BenchError(f"ngspice reported '{marker}' on {name}; see {log}")
+    return parse_figures(text)
+
+
+def convert(corner, logic, rsense, name, temp=None, vdd=None):
+    """One whole conversion; returns flag, code and clocks to done."""
+    vdd_value = corner.vdd if vdd is None else vdd
+    start = FIRST_EDGE
+    tstop = start + MAX_CLOCKS * PERIOD + 0.2 * PERIOD
+    extra = "\n".join([
+        "let vdd_level = " + f"{vdd_value:.4g}",
+        "let tend = time[length(time) - 1]",
+        "let bench_tend = tend",
+        "print bench_tend",
+        "let last = length(time) - 1",
+    ] + [f"let bench_{bit} = v({bit})[last] / vdd_level\nprint bench_{bit}" for bit in RESULT_BITS + ["done"]])
+    deck = conversion_deck(corner, logic, rsense, [start], tstop, True, extra, temp, vdd)
+    figures = run_deck(corner.folder, name, deck)
+    flag, code = decode(figures)
+    if figures.get("done", 0) < 0.5:
+        return flag, code, math.inf
+    clocks = (figures["tend"] - start) / PERIOD
+    return flag, code, clocks
+
+
+def mode_convert(corner, logic):
+    flag, code, clocks = convert(corner, logic, corner.rsense, "convert")
+    ideal_flag, ideal_code = range_map.ideal(corner.rsense)
+    error = abs(code - ideal_code) if flag == ideal_flag else 256
+    ok = int(clocks <= MAX_CLOCKS and range_map.in_window(flag, code))
+    print(f"flag = {flag}")
+    print(f"code = {code}")
+    print(f"ideal_flag = {ideal_flag}")
+    print(f"ideal_code = {ideal_code}")
+    print(f"clocks = {clocks:.2f}" if math.isfinite(clocks) else "clocks = 99")
+    print(f"code_error_lsb = {error}")
+    print(f"ok = {ok}")
+
+
+def mode_accuracy(corner, logic):
+    trim_flag, trim_code, _ = convert(corner, logic, TRIM_OHM, "trim", temp=27, vdd=1.8)
+    if trim_flag not in range_map.COARSE_FLAGS or trim_flag == range_map.FLAG_OPEN:
+        raise BenchError(f"the trim conversion gave flag {trim_flag}, not a coarse code")
+    gain = TRIM_OHM / range_map.estimate(trim_flag, trim_code)
+    flag, code, clocks = convert(corner, logic, corner.rsense, "convert")
+    estimate = range_map.estimate(flag, code, gain)
+    error = 100.0 * (estimate / corner.rsense - 1.0) if math.isfinite(estimate) else 1e3
+    print(f"trim_code = {trim_code}")
+    print(f"gain = {gain:.5f}")
+    print(f"flag = {flag}")
+    print(f"code = {code}")
+    print(f"estimate_ohm = {estimate:.6g}")
+    print(f"error_signed_pct = {error:.3f}")
+    print(f"error_pct = {abs(error):.3f}")
+
+
+def mode_range(corner, logic):
+    flag, code, _ = convert(corner, logic, corner.rsense, "convert")
+    expected = range_map.expected_flag(corner.rsense)
+    print(f"flag = {flag}")
+    print(f"code = {code}")
+    print(f"expected_flag = {expected}")
+    print(f"flag_ok = {int(flag == expected)}")
+
+
+def mode_open(corner, logic):
+    flag, code, clocks = convert(corner, logic, OPEN_OHM, "convert")
+    print(f"flag = {flag}")
+    print(f"code = {code}")
+    print(f"clocks = {clocks:.2f}" if math.isfinite(clocks) else "clocks = 99")
+
+
+def mode_settle(corner, logic):
+    first = FIRST_EDGE
+    second = first + 17 * PERIOD
+    tstop = second + 17 * PERIOD
+    sample_first = first + 16.8 * PERIOD
+    sample_second = second + 16.8 * PERIOD
+    extra = "\n".join([f"let vdd_level = {corner.vdd:.4g}"]
+                      + sample_lines(sample_first, "_a") + sample_lines(sample_second, "_b"))
+    extra = extra.replace("{vdd_level}", "vdd_level")
+    deck = conversion_deck(corner, logic, SETTLE_OHM, [first, second], tstop, False, extra,
+                           csense_switch=(SETTLE_FARAD, first + 16.9 * PERIOD))
+    figures = run_deck(corner.folder, "settle", deck)
+    flag_a, code_a = decode(figures, "_a")
+    flag_b, code_b = decode(figures, "_b")
+    if figures.get("done_a", 0) < 0.5 or figures.get("done_b", 0) < 0.5:
+        raise BenchError("a settle conversion did not finish")
+    diff = abs(code_a - code_b) if flag_a == flag_b else 256
+    print(f"flag_bare = {flag_a}")
+    print(f"code_bare = {code_a}")
+    print(f"flag_loaded = {flag_b}")
+    print(f"code_loaded = {code_b}")
+    print(f"code_diff_lsb = {diff}")
+
+
+def mode_supply(corner, logic):
+    start = FIRST_EDGE
+    extra = "\n".join([
+        f"meas tran bench_tdone when v(done)={0.5 * corner.vdd:.4g} rise=1",
+        "print bench_tdone",
+        f"meas tran bench_isup avg i(vsup) from={start:.6g} to=bench_tdone",
+        "print bench_isup",
+        f"meas tran bench_isense avg i(vsense) from={start:.6g} to=bench_tdone",
+        "print bench_isense",
+    ])
+    deck = conversion_deck(corner, logic, SUPPLY_OHM, [start], start + 10 * PERIOD, False, extra)
+    figures = run_deck(corner.folder, "supply", deck)
+    for key in ("tdone", "isup", "isense"):
+        if key not in figures:
+            raise BenchError(f"the supply deck printed no {key}")
+    # VSUP's current flows into its positive node, so the supply current is its negative
+    idd = -figures["isup"] - figures["isense"]
+    print(f"supply_ua = {-figures['isup'] * 1e6:.3f}")
+    print(f"sense_ua = {figures['isense'] * 1e6:.3f}")
+    print(f"idd_ua = {idd * 1e6:.3f}")
+
+
+MODES = {
+    "convert": mode_convert,
+    "accuracy": mode_accuracy,
+    "range": mode_range,
+    "open": mode_open,
+    "settle": mode_settle,
+    "supply": mode_supply,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        print(f"usage: channel.py {'|'.join(MODES)}", file=sys.stderr)
+        return 2
+    try:
+        corner = Corner(os.environ)
+        needs_sensor = argv[1] in ("convert", "accuracy", "range")
+        if needs_sensor:
+            if not corner.rsense_text:
+                raise BenchError("SIGNOFF_RSENSE is not set")
+            corner.rsense = parse_value(corner.rsense_text)
+        logic = build_logic(corner.folder)
+        MODES[argv[1]](corner, logic)
+    except BenchError as error:
+        print(f"channel.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

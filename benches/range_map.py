@@ -1,0 +1,94 @@
+"""Range map of the channel"""
+
+import math
+
+# Nominal values at the typical corner, from the block benches
+RM_OHM = 1.0e6          # RM with its select switch
+RL_OHM = 10.0e3         # RL with its select switch
+RP_OHM = 10.24e6        # RP with its ground switch
+ILSB_A = 8.0e-9         # IDAC unit, IREF / 128
+VCM_V = 0.9
+
+CODES = 256
+LOW_LIMIT = 23
+HIGH_START = 241
+OPEN_CODE = 255
+
+FLAG_SHORT, FLAG_OPEN, FLAG_HIGH = 7, 6, 5
+LOW_FLAGS = (0, 1, 2, 7)
+COARSE_FLAGS = (3, 4, 6)
+
+# Code window of each flag
+WINDOWS = {
+    7: (0, 0),
+    0: (1, 22),
+    1: (23, 127),
+    2: (128, 255),
+    3: (24, 127),
+    4: (128, 240),
+    5: (0, 255),
+    6: (255, 255),
+}
+
+
+def divider_code(rsense, rref):
+    """Code of a divider step: largest c with c/256 <= Rs/(Rs+Rref)."""
+    ratio = rsense / (rsense + rref)
+    return min(CODES - 1, int(math.floor(CODES * ratio)))
+
+
+def high_code(rsense, rp=RP_OHM, ilsb=ILSB_A, vcm=VCM_V):
+    """Code of the high step: largest c with c*ILSB below VCM*(1/Rs + 1/RP)."""
+    conductance = 1.0 / rsense + 1.0 / rp
+    balance = vcm * conductance / ilsb
+    return max(0, min(CODES - 1, int(math.ceil(balance)) - 1))
+
+
+def low_flag(code):
+    if code == 0:
+        return FLAG_SHORT
+    if code < LOW_LIMIT:
+        return 0
+    if code < 128:
+        return 1
+    return 2
+
+
+def ideal(rsense, rm=RM_OHM, rl=RL_OHM, rp=RP_OHM, ilsb=ILSB_A, vcm=VCM_V):
+    """Flag and code that the nominal range map gives for a sensor."""
+    coarse = divider_code(rsense, rm)
+    if coarse <= LOW_LIMIT:
+        low = divider_code(rsense, rl)
+        return low_flag(low), low
+    if coarse == OPEN_CODE:
+        return FLAG_OPEN, coarse
+    if coarse >= HIGH_START:
+        return FLAG_HIGH, high_code(rsense, rp, ilsb, vcm)
+    return (3 if coarse < 128 else 4), coarse
+
+
+def estimate(flag, code, gain=1.0, rm=RM_OHM, rl=RL_OHM, rp=RP_OHM, ilsb=ILSB_A, vcm=VCM_V):
+    """Sensor resistance that the datasheet assigns to a flag and code."""
+    if flag not in WINDOWS or not 0 <= code < CODES:
+        raise ValueError(f"no range for flag {flag} and code {code}")
+    if flag == FLAG_OPEN:
+        return math.inf
+    if flag == FLAG_HIGH:
+        conductance = (code + 0.5) * ilsb / vcm - 1.0 / (gain * rp)
+        if conductance <= 0:
+            return math.inf
+        return 1.0 / conductance
+    rref = rl if flag in LOW_FLAGS else rm
+    return gain * rref * (code + 0.5) / (CODES - 0.5 - code)
+
+
+def in_window(flag, code):
+    if flag not in WINDOWS:
+        return False
+    low, high = WINDOWS[flag]
+    return low <= code <= high
+
+
+def expected_flag(rsense):
+    """Flag of the nominal range map, by decade."""
+    return ideal(rsense)[0]

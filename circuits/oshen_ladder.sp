@@ -1,0 +1,23 @@
+* oshen-ladder channel
+
+.subckt oshen_ladder VDD VSS SENSE VCM IREF CLK CMP
++ D7 D6 D5 D4 D3 D2 D1 D0 B7 B6 B5 B4 B3 B2 B1 B0 ENR ENI SELM SELL ENP SELV
+
+* Divider and its tap
+XREF VDD VT SENSE ENR SELM SELL VSS rref
+XDAC VT VDAC D7 D6 D5 D4 D3 D2 D1 D0 VDD VSS rdac
+
+* Current excitation of the high step
+XIDAC VDD IREF B7 B6 B5 B4 B3 B2 B1 B0 ENI SENSE VBP VSS idac
+XPAR SENSE ENP VSS rpar
+
+* Decision
+XBIAS VBP IBIAS VDD VSS bias
+XCMP SENSE VDAC VCM SELV CLK CMP IBIAS VDD VSS comparator
+
+* Wire estimates between blocks
+CSENSE SENSE VSS 60f ; SENSE runs past all four blocks on SENSE
+CVT VT VSS 40f ; VT from rref to the top of the string
+CVDAC VDAC VSS 20f ; tree output to the comparator
+CVBP VBP VSS 20f ; IDAC reference leg to the bias mirror
+.ends oshen_ladder

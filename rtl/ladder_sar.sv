@@ -1,0 +1,163 @@
+// Range-select SAR logic
+
+`timescale 1ns / 1ps
+
+module ladder_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    output logic [7:0] d,
+    output logic [7:0] b,
+    output logic       enr,
+    output logic       eni,
+    output logic       selm,
+    output logic       sell,
+    output logic       enp,
+    output logic       selv,
+    output logic [2:0] flag,
+    output logic [7:0] code,
+    output logic       done
+);
+
+    typedef enum logic [1:0] {
+        IDLE   = 2'd0,
+        COARSE = 2'd1,
+        LOW    = 2'd2,
+        HIGH   = 2'd3
+    } step_t;
+
+    localparam logic [2:0] FLAG_SHORT  = 3'd7;
+    localparam logic [2:0] FLAG_LOW    = 3'd0;
+    localparam logic [2:0] FLAG_LOW_1K = 3'd1;
+    localparam logic [2:0] FLAG_LOW_10K = 3'd2;
+    localparam logic [2:0] FLAG_MID    = 3'd3;
+    localparam logic [2:0] FLAG_UPPER  = 3'd4;
+    localparam logic [2:0] FLAG_HIGH   = 3'd5;
+    localparam logic [2:0] FLAG_OPEN   = 3'd6;
+
+    localparam logic [7:0] LOW_LIMIT   = 8'd23;
+    localparam logic [7:0] HIGH_START  = 8'd241;
+    localparam logic [7:0] OPEN_CODE   = 8'd255;
+
+    step_t      step;
+    logic [7:0] trial;
+    logic [7:0] bit_mask;
+    logic       keep;
+    logic [7:0] result;
+
+    // Keep rule: the high step keeps a bit when SENSE is below VCM
+    assign keep   = (step == HIGH) ? ~cmp : cmp;
+    assign result = keep ? trial : (trial & ~bit_mask);
+
+    // Divider code selects the flag
+    function automatic logic [2:0] low_flag(input logic [7:0] value);
+        if (value == 8'd0)
+            return FLAG_SHORT;
+        else if (value < 8'd23)
+            return FLAG_LOW;
+        else if (value < 8'd128)
+            return FLAG_LOW_1K;
+        else
+            return FLAG_LOW_10K;
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step     <= IDLE;
+            trial    <= 8'd0;
+            bit_mask <= 8'd0;
+            enr      <= 1'b0;
+            eni      <= 1'b0;
+            selm     <= 1'b0;
+            sell     <= 1'b0;
+            enp      <= 1'b0;
+            selv     <= 1'b0;
+            flag     <= 3'd0;
+            code     <= 8'd0;
+            done     <= 1'b0;
+        end else begin
+            case (step)
+                IDLE: begin
+                    if (start) begin
+                        step     <= COARSE;
+                        trial    <= 8'h80;
+                        bit_mask <= 8'h80;
+                        enr      <= 1'b1;
+                        selm     <= 1'b1;
+                        done     <= 1'b0;
+                    end
+                end
+
+                COARSE: begin
+                    if (bit_mask != 8'h01) begin
+                        trial    <= result | (bit_mask >> 1);
+                        bit_mask <= bit_mask >> 1;
+                    end else if (result <= LOW_LIMIT) begin
+                        // Swap RM for RL and search again
+                        step     <= LOW;
+                        trial    <= 8'h80;
+                        bit_mask <= 8'h80;
+                        selm     <= 1'b0;
+                        sell     <= 1'b1;
+                    end else if (result == OPEN_CODE) begin
+                        finish(FLAG_OPEN, result);
+                    end else if (result >= HIGH_START) begin
+                        // Ground VT before the IDAC drives SENSE
+                        step     <= HIGH;
+                        trial    <= 8'h80;
+                        bit_mask <= 8'h80;
+                        enr      <= 1'b0;
+                        selm     <= 1'b0;
+                        enp      <= 1'b1;
+                        eni      <= 1'b1;
+                        selv     <= 1'b1;
+                    end else begin
+                        finish((result < 8'd128) ? FLAG_MID : FLAG_UPPER, result);
+                    end
+                end
+
+                LOW: begin
+                    if (bit_mask != 8'h01) begin
+                        trial    <= result | (bit_mask >> 1);
+                        bit_mask <= bit_mask >> 1;
+                    end else begin
+                        finish(low_flag(result), result);
+                    end
+                end
+
+                HIGH: begin
+                    if (bit_mask != 8'h01) begin
+                        trial    <= result | (bit_mask >> 1);
+                        bit_mask <= bit_mask >> 1;
+                    end else begin
+                        finish(FLAG_HIGH, result);
+                    end
+                end
+
+                default: step <= IDLE;
+            endcase
+        end
+    end
+
+    // Close a conversion and release every switch
+    task automatic finish(input logic [2:0] value_flag, input logic [7:0] value_code);
+        step     <= IDLE;
+        trial    <= 8'd0;
+        bit_mask <= 8'd0;
+        enr      <= 1'b0;
+        eni      <= 1'b0;
+        selm     <= 1'b0;
+        sell     <= 1'b0;
+        enp      <= 1'b0;
+        selv     <= 1'b0;
+        flag     <= value_flag;
+        code     <= value_code;
+        done     <= 1'b1;
+    endtask
+
+    // Trial code goes to the RDAC in divider steps and to the IDAC in the high step
+    assign d = (step == HIGH) ? 8'd0 : trial;
+    assign b = (step == HIGH) ? trial : 8'd0;
+
+endmodule
