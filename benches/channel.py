@@ -20,6 +20,14 @@ SETTLE_OHM = 50.0e6
 SETTLE_FARAD = 2e-12
 SUPPLY_OHM = 1.0e6
 RESULT_BITS = ["flag2", "flag1", "flag0"] + [f"code{i}" for i in range(7, -1, -1)]
+# Log lines that void a run even when ngspice exits cleanly
+FATAL_MARKERS = (
+    "Timestep too small",
+    "simulation(s) aborted",
+    "mismatched XSPICE/co-simulator",
+    "could not find a valid modelname",
+    "Transient op failed",
+)
 FIGURE = re.compile(r"^(bench_\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -29,7 +37,7 @@ class BenchError(Exception):
 
 def parse_value(text):
     """Turn an SI-suffixed SPICE number into a float."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(meg|[fpnumkgt]?)\w*", text.strip().lower())
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt]?)", text.strip().lower())
     if not match:
         raise BenchError(f"cannot read the value {text!r}")
     scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -58,6 +66,27 @@ def decode(figures, suffix=""):
     flag = bits[0] * 4 + bits[1] * 2 + bits[2]
     code = sum(bit << (7 - i) for i, bit in enumerate(bits[3:]))
     return flag, code
+
+
+def code_error(flag, code, ideal_flag, ideal_code):
+    """Distance from the ideal code in LSB; a wrong flag counts as the whole range."""
+    return abs(code - ideal_code) if flag == ideal_flag else 256
+
+
+def error_percent(estimate, rsense):
+    """Signed resistance error of an estimate."""
+    if not math.isfinite(estimate):
+        return 1e3
+    return 100.0 * (estimate / rsense - 1.0)
+
+
+def supply_current(source_current, sense_current):
+    """Supply current less the sensor's excitation.
+
+    A SPICE voltage source's current flows into its positive node, so a
+    supply that delivers current reads negative.
+    """
+    return -source_current - sense_current
 
 
 class Corner:
@@ -188,8 +217,8 @@ def run_deck(folder, name, deck):
         text = handle.read()
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {name}; see {log}")
-    for marker in ("Error", "error:", "simulation interrupted", "Timestep too small"):
-        if marker in text and "bench_" not in text:
+    for marker in FATAL_MARKERS:
+        if marker in text:
             raise BenchError(f"ngspice reported '{marker}' on {name}; see {log}")
     return parse_figures(text)
 
@@ -218,7 +247,7 @@ def convert(corner, logic, rsense, name, temp=None, vdd=None):
 def mode_convert(corner, logic):
     flag, code, clocks = convert(corner, logic, corner.rsense, "convert")
     ideal_flag, ideal_code = range_map.ideal(corner.rsense)
-    error = abs(code - ideal_code) if flag == ideal_flag else 256
+    error = code_error(flag, code, ideal_flag, ideal_code)
     ok = int(clocks <= MAX_CLOCKS and range_map.in_window(flag, code))
     print(f"flag = {flag}")
     print(f"code = {code}")
@@ -236,7 +265,7 @@ def mode_accuracy(corner, logic):
     gain = TRIM_OHM / range_map.estimate(trim_flag, trim_code)
     flag, code, clocks = convert(corner, logic, corner.rsense, "convert")
     estimate = range_map.estimate(flag, code, gain)
-    error = 100.0 * (estimate / corner.rsense - 1.0) if math.isfinite(estimate) else 1e3
+    error = error_percent(estimate, corner.rsense)
     print(f"trim_code = {trim_code}")
     print(f"gain = {gain:.5f}")
     print(f"flag = {flag}")
@@ -278,7 +307,7 @@ def mode_settle(corner, logic):
     flag_b, code_b = decode(figures, "_b")
     if figures.get("done_a", 0) < 0.5 or figures.get("done_b", 0) < 0.5:
         raise BenchError("a settle conversion did not finish")
-    diff = abs(code_a - code_b) if flag_a == flag_b else 256
+    diff = code_error(flag_b, code_b, flag_a, code_a)
     print(f"flag_bare = {flag_a}")
     print(f"code_bare = {code_a}")
     print(f"flag_loaded = {flag_b}")
@@ -301,8 +330,7 @@ def mode_supply(corner, logic):
     for key in ("tdone", "isup", "isense"):
         if key not in figures:
             raise BenchError(f"the supply deck printed no {key}")
-    # VSUP's current flows into its positive node, so the supply current is its negative
-    idd = -figures["isup"] - figures["isense"]
+    idd = supply_current(figures["isup"], figures["isense"])
     print(f"supply_ua = {-figures['isup'] * 1e6:.3f}")
     print(f"sense_ua = {figures['isense'] * 1e6:.3f}")
     print(f"idd_ua = {idd * 1e6:.3f}")
