@@ -1,0 +1,39 @@
+* idac output drop at full code
+
+* supply and hub reference
+VDD vdd 0 {vdd}
+IREF iref 0 1.024u
+
+* code 250 and enable from logic buffers
+VHI hi 0 {vdd}
+VLO lo 0 0
+RB7 hi b7 1k
+RB6 hi b6 1k
+RB5 hi b5 1k
+RB4 hi b4 1k
+RB3 hi b3 1k
+RB2 lo b2 1k
+RB1 hi b1 1k
+RB0 lo b0 1k
+REN hi eni 1k
+
+XDAC vdd iref b7 b6 b5 b4 b3 b2 b1 b0 eni iout vbp 0 idac
+XBIAS vbp ibias vdd 0 bias
+
+* comparator tail input, modelled as its NMOS diode
+XLOAD ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output held at 0 V and 1.2 V
+VOUT iout 0 0
+
+.control
+dc VOUT 0 1.2 1.2
+let i_low = i(vout)[0]
+let i_high = i(vout)[1]
+let iout_ua = i_low * 1e6
+let drop_pct = 100 * (1 - i_high / i_low)
+echo "iout_ua = $&iout_ua"
+echo "drop_pct = $&drop_pct"
+.endc
+
+.end
