@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 1e-3
 FIRST_EDGE = 0.5e-3
 MAX_CLOCKS = 20
+MAX_STEP = "25u"
 TRIM_OHM = 1.0e6
 OPEN_OHM = 1.0e12
 SETTLE_OHM = 50.0e6
@@ -181,8 +182,12 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
         "+ enr eni selm sell enp selv flag2 flag1 flag0 code7 code6 code5 code4 code3 code2 code1 code0",
         "+ done vdd 0 sar_logic",
         "",
-        ".options method=gear",
-        f".tran 1u {tstop:.6g} 0 5u",
+        "* KLU halves the solve time of this matrix against the default sparse solver.",
+        "* XSPICE cuts trtol to 1 whenever a code model is present, which doubles the",
+        "* time points; the logic's bridges need no such accuracy, so the default 7 stands.",
+        "* Gear integration, because trapezoidal ringing flipped the comparator's SR latch.",
+        ".options klu xtrtol=7 method=gear",
+        f".tran 1u {tstop:.6g} 0 {MAX_STEP}",
         ".control",
         "set num_threads=1",
         "save v(done) v(sense) v(flag2) v(flag1) v(flag0) v(code7) v(code6) v(code5) v(code4)"
@@ -254,6 +259,8 @@ def mode_convert(corner, logic):
     print(f"ideal_flag = {ideal_flag}")
     print(f"ideal_code = {ideal_code}")
     print(f"clocks = {clocks:.2f}" if math.isfinite(clocks) else "clocks = 99")
+    if range_map.in_window(flag, code) and math.isfinite(range_map.estimate(flag, code)):
+        print(f"estimate_ohm = {range_map.estimate(flag, code):.4g}")
     print(f"code_error_lsb = {error}")
     print(f"ok = {ok}")
 
@@ -270,7 +277,8 @@ def mode_accuracy(corner, logic):
     print(f"gain = {gain:.5f}")
     print(f"flag = {flag}")
     print(f"code = {code}")
-    print(f"estimate_ohm = {estimate:.6g}")
+    if math.isfinite(estimate):
+        print(f"estimate_ohm = {estimate:.6g}")
     print(f"error_signed_pct = {error:.3f}")
     print(f"error_pct = {abs(error):.3f}")
 
