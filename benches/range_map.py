@@ -2,11 +2,12 @@
 
 import math
 
-# Nominal values at the typical corner, from the block benches
-RM_OHM = 1.0e6          # RM with its select switch
-RL_OHM = 10.0e3         # RL with its select switch
-RP_OHM = 10.24e6        # RP with its ground switch
-ILSB_A = 8.0e-9         # IDAC unit, IREF / 128
+# Nominal values at the typical corner, from operating points of the schematic
+# (rref and rpar with SENSE at 0.9 V, the IDAC with IOUT at 0.9 V)
+RM_OHM = 1.0011e6       # RM with its select switch
+RL_OHM = 10.078e3       # RL with its select switch
+RP_OHM = 10.243e6       # RP with its ground switch
+ILSB_A = 7.9999e-9      # IDAC unit, IREF / 128
 VCM_V = 0.9
 
 CODES = 256

@@ -108,11 +108,14 @@ class RangeMap(unittest.TestCase):
             self.assertLess(abs(estimate / rsense - 1.0), 0.05, rsense)
 
     def test_estimate_known_values(self):
-        self.assertAlmostEqual(range_map.estimate(3, 61), 1e6 * 61.5 / 194.5)
-        self.assertAlmostEqual(range_map.estimate(1, 61), 1e4 * 61.5 / 194.5)
-        self.assertAlmostEqual(range_map.estimate(3, 61, gain=2.0), 2e6 * 61.5 / 194.5)
+        arguments = {"rm": 1e6, "rl": 1e4, "rp": 10.24e6, "ilsb": 8e-9, "vcm": 0.9}
+        self.assertAlmostEqual(range_map.estimate(3, 61, **arguments), 1e6 * 61.5 / 194.5)
+        self.assertAlmostEqual(range_map.estimate(1, 61, **arguments), 1e4 * 61.5 / 194.5)
+        self.assertAlmostEqual(range_map.estimate(3, 61, gain=2.0, **arguments), 2e6 * 61.5 / 194.5)
         high = 1.0 / (14.5 * 8e-9 / 0.9 - 1.0 / 10.24e6)
-        self.assertAlmostEqual(range_map.estimate(5, 14), high)
+        self.assertAlmostEqual(range_map.estimate(5, 14, **arguments), high)
+        # The gain scales RP, so a larger gain leaves more current to the sensor
+        self.assertLess(range_map.estimate(5, 14, gain=1.1, **arguments), high)
 
     def test_estimate_rejects_bad_input(self):
         with self.assertRaises(ValueError):
