@@ -25,6 +25,10 @@ cload vdac 0 2p
 xref vdd vt sense enr selm sell 0 rref
 xpar sense enp 0 rpar
 
+* IDAC switched off on SENSE, with the hub's reference current
+iref iref 0 1.024u
+xidac vdd iref low low low low low low low low low sense vbp 0 idac
+
 * 10 Mohm sensor with its ammeter, and a check current
 rsensor sense sensor_low 10Meg
 vsensor sensor_low 0 0

@@ -28,7 +28,9 @@ XBPD VBC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=
 * With ENI low the shared node is dumped, so one off switch faces IOUT.
 XEP ENB ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEN ENB ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSE IOUT ENB XS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The output switch is high-threshold and long: with an open sensor SENSE sits within
+* 30 mV of VDD, where a standard 0.15 um switch leaks 30 nA at ff and 70 C.
+XSE IOUT ENB XS VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDE XS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 7

@@ -64,36 +64,27 @@ module ladder_sar (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step     <= IDLE;
-            trial    <= 8'd0;
-            bit_mask <= 8'd0;
-            enr      <= 1'b0;
-            eni      <= 1'b0;
-            selm     <= 1'b0;
-            sell     <= 1'b0;
-            enp      <= 1'b0;
-            selv     <= 1'b0;
-            flag     <= 3'd0;
-            code     <= 8'd0;
-            done     <= 1'b0;
+            release_switches();
+            flag <= 3'd0;
+            code <= 8'd0;
+            done <= 1'b0;
+        end else if (step == IDLE) begin
+            if (start) begin
+                step     <= COARSE;
+                trial    <= 8'h80;
+                bit_mask <= 8'h80;
+                enr      <= 1'b1;
+                selm     <= 1'b1;
+                done     <= 1'b0;
+            end
+        end else if (bit_mask != 8'h01) begin
+            // Next trial bit
+            trial    <= result | (bit_mask >> 1);
+            bit_mask <= bit_mask >> 1;
         end else begin
             case (step)
-                IDLE: begin
-                    if (start) begin
-                        step     <= COARSE;
-                        trial    <= 8'h80;
-                        bit_mask <= 8'h80;
-                        enr      <= 1'b1;
-                        selm     <= 1'b1;
-                        done     <= 1'b0;
-                    end
-                end
-
                 COARSE: begin
-                    if (bit_mask != 8'h01) begin
-                        trial    <= result | (bit_mask >> 1);
-                        bit_mask <= bit_mask >> 1;
-                    end else if (result <= LOW_LIMIT) begin
+                    if (result <= LOW_LIMIT) begin
                         // Swap RM for RL and search again
                         step     <= LOW;
                         trial    <= 8'h80;
@@ -117,31 +108,14 @@ module ladder_sar (
                     end
                 end
 
-                LOW: begin
-                    if (bit_mask != 8'h01) begin
-                        trial    <= result | (bit_mask >> 1);
-                        bit_mask <= bit_mask >> 1;
-                    end else begin
-                        finish(low_flag(result), result);
-                    end
-                end
-
-                HIGH: begin
-                    if (bit_mask != 8'h01) begin
-                        trial    <= result | (bit_mask >> 1);
-                        bit_mask <= bit_mask >> 1;
-                    end else begin
-                        finish(FLAG_HIGH, result);
-                    end
-                end
-
-                default: step <= IDLE;
+                LOW:     finish(low_flag(result), result);
+                default: finish(FLAG_HIGH, result);
             endcase
         end
     end
 
-    // Close a conversion and release every switch
-    task automatic finish(input logic [2:0] value_flag, input logic [7:0] value_code);
+    // Return to idle with every switch open
+    task automatic release_switches();
         step     <= IDLE;
         trial    <= 8'd0;
         bit_mask <= 8'd0;
@@ -151,9 +125,14 @@ module ladder_sar (
         sell     <= 1'b0;
         enp      <= 1'b0;
         selv     <= 1'b0;
-        flag     <= value_flag;
-        code     <= value_code;
-        done     <= 1'b1;
+    endtask
+
+    // Close a conversion
+    task automatic finish(input logic [2:0] value_flag, input logic [7:0] value_code);
+        release_switches();
+        flag <= value_flag;
+        code <= value_code;
+        done <= 1'b1;
     endtask
 
     // Trial code goes to the RDAC in divider steps and to the IDAC in the high step

@@ -25,3 +25,39 @@ A transmission gate at SENSE for RL needs about 290 um of PMOS for 100 ohm at ss
 ## Channel simulation time
 
 The first whole conversion took 6 minutes of one core for 8 clocks. Two thirds of the set-up time is the kit's MOSFET subcircuit, which carries its binned models inside, so every instance expands about 60 model cards, and the expansion grows faster than the device count (3 s for 256 devices, 9 s for 512, 30 s for 1,024). The channel uses the KLU solver (`.options klu`), a 25 us step limit, and a tree with NMOS-only and PMOS-only switches in its bottom and top quarters (782 devices instead of 1,036).
+
+## Comparator preamplifier folded the wrong way
+
+The first fold summed the PMOS pair at the bottom. At the fast corner with 0 V input the PMOS pair kept about 16 mV of drain-source voltage, and the first stage's gain fell to 0.16. The NMOS pair now drives the top loads directly, where its body effect gives headroom, and the PMOS pair is folded through NMOS cascodes.
+
+## Comparator output flipped at every reset
+
+Precharging one latch output shared the other output's charge with a discharged internal node through the cross-coupled NMOS, and that output dipped to 0.44 V. The internal nodes now have stronger resets than the outputs, and the latch input devices have smaller drains.
+
+## Latch kickback lifted the second stage above the supply
+
+At reset the latch inputs' channel charge kicked the second-stage outputs 0.9 V above VDD, the latch tail floated and decisions came out wrong. MOS capacitors hold the second-stage outputs.
+
+## Latch tail mirrored from IBIAS coupled into the input
+
+Each evaluation kicked every tail current through the shared bias line, which moved the input common mode and, with 1 kohm on INP and 250 kohm on VDAC, became about 0.5 mV differential. The latch tail is switched by the clock alone, and IBIAS and the PMOS bias line are decoupled.
+
+## Trapezoidal ringing flipped the SR latch
+
+With trapezoidal integration an open sensor read flag 5 instead of 6 at tt: ringing, and Newton jumping the bistable SR latch for one step, produced short pulses on OUT. The comparator benches and the channel benches use Gear integration, and the comparator benches count a decision only if OUT still holds it just before the next rising edge.
+
+## IDAC unit instances
+
+An IDAC with one instance per mirror unit (434 devices) cost 190 s of one core per 20 ms on its own. The units of a bit always switch together, so each bit is one instance with `mult` and `m` equal to its unit count. The kit divides its mismatch draw by sqrt(w l mult), and a 30-sample run gave 3.5% for bit 0 and 3.8% per unit for bit 1, against 4.1% and 3.8% with separate instances.
+
+## IREF and VBP as one node
+
+The IDAC's reference leg is a low-voltage cascode whose drain is both IREF and VBP. Two port names on one net are not shorted in ngspice (the second wins and the first floats), so a 2 um high-poly resistor joins them. It carries only the hub current and drops about 1 mV.
+
+## Bias current off by the drain voltage
+
+With 250 units the bias gave 2.047 uA at tt, because its drain sits near 0.9 V against 0.13 V in the reference leg. It uses 244 units.
+
+## IDAC output switch leaked with an open sensor
+
+The first sign-off run read an open sensor as flag 5 at the fast corner. SENSE sat 29 mV below VT, because the IDAC's off output switch (a standard 2/0.15 um PMOS with its gate at VDD) leaked about 32 nA once SENSE came within 30 mV of VDD, and the coarse step ended below code 255. The off leakage had been checked only with IOUT at 1.6 V, where the switch has 0.38 V of gate overdrive to spare. The switch is now a high-threshold 2/0.5 um PMOS, which leaves SENSE 6 uV below VT in the same case, and rref_leak counts the IDAC's off switch with the rest.
