@@ -3,31 +3,57 @@
 oshen-ladder is a resistive gas-sensor front end for SKY130. It reads a metal-oxide sensor wired from SENSE to ground, from 100 ohm to 112.5 Mohm, and returns a 3-bit range flag and an 8-bit code. From 1 kohm to 10 Mohm the resistance that the code gives is within 8% after one gain trim, over 1.62 to 1.98 V and 0 to 70 C. The channel is built from the kit's 1.8 V transistors and its high-poly resistor, and the range-select logic is synthesizable SystemVerilog.
 
 ```
-            VDD
-             |
-           [ENR]  top switch, pull-down when off
-             |
-             VT ---------------------------+
-             |                             |
-      +------+------+                 256 x 3.9k string
-   [SELM]        [SELL]                    |  8-level TG tree  <- D[7:0]
-   RM 1M        RL 10k                     |
-      +------+------+                    VDAC
-             |                             |
-  IREF ->  SENSE ---+-----------------> [comparator] <- VCM (SELV)
-  IDAC  --> |       |                      |  preamplifier, StrongARM, SR latch
- B[7:0]    RP 10.24M                       v
-  ENI       |                             CMP -> ladder_sar -> FLAG[2:0], CODE[7:0], DONE
-           [ENP]                                  (D, B, ENR, ENI, SELM, SELL, ENP, SELV)
-             |
-  sensor    VSS
+                 VDD
+                  |
+                [ENR]   top switch, pull-down when off
+                  |
+                  VT ------------------------+
+                  |                          |
+           +------+------+            256 x 3.9 kohm string
+        [SELM]        [SELL]          8-level TG tree <- D[7:0]
+        RM 1 Mohm     RL 10 kohm             |
+           +------+------+                  VDAC
+                  |                          |
+ IDAC ----------> SENSE -------------> [comparator] <- VCM (SELV)
+ IREF, B[7:0],    |    |                     |
+ ENI          sensor  RP 10.24 Mohm         CMP
+                  |    |                     |
+                 VSS [ENP]               ladder_sar -> FLAG[2:0], CODE[7:0], DONE
+                       |                 (drives D, B, ENR, ENI, SELM, SELL, ENP, SELV)
+                      VSS
 ```
 
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) in the sign-off run of CI, `signoff run signoff/oshen_ladder.toml`, unless the table names another run. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high poly resistance and capacitance) and fast (ff, 1.98 V, 70 C, low resistance and capacitance).
 
-RESULTS_TABLE
+| figure | limit | worst value | where | command |
+|---|---|---|---|---|
+| resistance error after one gain trim, 1 kohm to 10 Mohm (`accuracy`) | at most 8% | 4.66% | fast, 100 kohm | `signoff sim signoff/oshen_ladder.toml accuracy --corner fast --at rsense=100k` |
+| range flag at 3.16 times each power of ten (`range_flag`) | correct | correct at all 18 points | every corner | `signoff sim signoff/oshen_ladder.toml range --corner slow --at rsense=31.6Meg` |
+| IDAC drop at 2 uA, output at 1.2 V, 1.62 V, 0 C (`idac_drop`) | below 2% | 0.003% | fast process | `signoff sim signoff/oshen_ladder.toml idac_drop --corner slow` |
+| comparator offset sigma at mid-rail, 30 samples (`comp_offset`) | at most 4 mV | 0.26 mV | tt | `signoff sim signoff/oshen_ladder.toml comp_offset --corner tt --samples 30` |
+| 50 Mohm with 2 pF against without, 1 kHz (`settle`) | within 1 LSB | 0 LSB | every corner | `signoff sim signoff/oshen_ladder.toml settle --corner slow` |
+| supply current without sensor excitation (`supply`) | at most 50 uA | 16.8 uA | tt | `signoff sim signoff/oshen_ladder.toml supply --corner tt` |
+| code against the nominal range map (`function_typical`) | within 1 LSB | 0 LSB at 3.16 kohm, 316 kohm and 31.6 Mohm | tt | `make convert RSENSE=31.6Meg` |
+| done within 20 clocks, code inside the flag's window (`function_corners`) | yes | yes at 3.16 kohm, 316 kohm and 31.6 Mohm | every corner | `signoff sim signoff/oshen_ladder.toml convert --corner fast --at rsense=3.16k` |
+| model against transistors (`model`) | within 1 LSB | not built | | |
+| logic bench, reset test and flow rows | | not built | | |
+| error at 112.5 Mohm (`accuracy_top`, stretch) | at most 10% | 69.4% | tt | `signoff sim signoff/oshen_ladder.toml accuracy --corner tt --at rsense=112.5Meg` |
+
+The project adds its own rows, which gate like the specification's unless marked as stretch:
+
+| figure | limit | worst value | where |
+|---|---|---|---|
+| open sensor gives flag 6 (`open_sensor`) | flag 6 | flag 6 | every corner |
+| error at 20 kohm and 2 Mohm, SENSE near 1.04 V (`accuracy_mid`) | at most 8% | 1.76% | slow |
+| comparator offset sigma, inputs at 0.1 VDD (`comp_offset_low`) | at most 0.5 mV | 0.457 mV | tt, 30 samples |
+| comparator offset sigma, inputs at 0.9 VDD (`comp_offset_high`) | at most 0.5 mV | 0.339 mV | tt, 30 samples |
+| RDAC tap settling near 1.07 V (`rdac_settle`) | at most 50 us | 6.7 us | slow |
+| worst comparator decision error, inputs 0 to VDD (`comp_sweep`, stretch) | at most 1 mV | 0.12 mV | slow |
+| off-switch leakage into SENSE at 10 Mohm (`rref_leak`, stretch) | at most 0.9 nA | 0.007 nA | fast |
+
+The comparator's decision error at the other corners comes from scratch runs of the `comp_sweep` deck, not from sign-off. It was 0.32 mV at tt and 1.08 mV at fast, both worst near 0 V input.
 
 Open items are listed in `signoff/pending`, which CI prints. The most important are the real-number model, the logic's own bench and flow, the drawn IDAC, and the planted faults.
 
@@ -37,7 +63,7 @@ Two commands do all the set-up on a fresh machine with the tools of the image (n
 
 | command | what it does |
 |---|---|
-| `make convert RSENSE=316k` | converts one sensor at the typical corner on transistors and prints the flag, the code and the resistance that they give (about 2 minutes) |
+| `make convert RSENSE=316k` | converts one sensor at the typical corner on transistors and prints the flag, the code and the resistance that they give (one to two minutes) |
 | `make test` | runs the tests of the project's own measurement code |
 
 `make signoff` runs the whole sign-off, as CI does. Any `signoff sim signoff/oshen_ladder.toml BENCH --corner CORNER` runs one bench at one corner while you work.
@@ -110,11 +136,36 @@ with ILSB = 8.0 nA, VCM = 0.9 V and RP = 10.243 Mohm. The nominal values are in 
 
 To trim, convert a 1.00 Mohm resistor at 27 C and 1.8 V and take G = 1 Mohm divided by the untrimmed estimate of its coarse code. One G serves every range, because RL, RM and RP are drawn from one 40 kohm unit. The high step refers to VCM and IREF, so G enters it only through RP.
 
-ERROR_TABLE
+The error of every accuracy point after the trim is plotted below, and tabulated by decade with its sign. These are schematic figures from the same sign-off run, and each corner is trimmed on its own process at 27 C and 1.8 V. The fast corner reads low throughout, because the poly body's positive temperature coefficient raises RM, RL and RP at 70 C against the trim at 27 C, so every code stands for a smaller sensor. The slow corner (0 C) reads high for the same reason.
+
+![Resistance error after trim at each corner](doc/accuracy.png)
+
+The plot is written by `doc/plot_accuracy.py` from `build/signoff/oshen_ladder/spec/values.csv`.
+
+| sensor | step and flag (tt) | tt | slow | fast | worst corner |
+|---|---|---|---|---|---|
+| 1 kohm | low, 1 | +2.55% | +3.79% | -4.02% | fast |
+| 3.16 kohm | low, 1 | +1.52% | +1.45% | -3.65% | fast |
+| 10 kohm | low, 1 | +0.67% | +0.67% | -2.44% | fast |
+| 31.6 kohm | low, 2 | +1.54% | +2.08% | -3.06% | fast |
+| 100 kohm | low, 2 | +0.38% | +2.33% | -4.66% | fast |
+| 316 kohm | coarse, 3 | +0.85% | +0.78% | -2.34% | fast |
+| 1 Mohm | coarse, 3 | 0.00% | +1.58% | -3.09% | fast |
+| 3.16 Mohm | coarse, 4 | +0.87% | +1.40% | -3.70% | fast |
+| 10 Mohm | coarse, 4 | -0.29% | +1.64% | -1.00% | slow |
+| 112.5 Mohm (stretch) | high, 5 | +69.4% | +38.5% | +34.8% | tt |
+
+Because the window edges are fixed codes, the spans move with the poly spread. At slow, 100 kohm falls in the low step (flag 2), and at fast it falls in the coarse step (flag 3). The high step resolves 8.9 nS per code, and a 112.5 Mohm sensor is itself about one code of conductance on top of RP's ten, so it misses the 10% stretch row.
 
 ## Timing
 
-TIMING_TABLE
+| quantity | value | measured by |
+|---|---|---|
+| one two-step conversion (31.6 Mohm, tt, 16 clocks) | 98 s of one core, against a 90 s budget | `make convert RSENSE=31.6Meg` |
+| set-up of the channel netlist inside that time | about 30 s | ngspice `rusage` on the same deck |
+| whole CI on 8 cores | 24 minutes | `.ci/run` on a clean clone |
+
+Most of the set-up time is the kit's MOSFET subcircuit, which expands its binned models for every instance, so the time grows faster than the device count. The conversion budget is missed by 9% and stays on the pending list.
 
 ## Layout of the repository
 

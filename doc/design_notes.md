@@ -60,4 +60,4 @@ With 250 units the bias gave 2.047 uA at tt, because its drain sits near 0.9 V a
 
 ## IDAC output switch leaked with an open sensor
 
-The first sign-off run read an open sensor as flag 5 at the fast corner. SENSE sat 29 mV below VT, because the IDAC's off output switch (a standard 2/0.15 um PMOS with its gate at VDD) leaked about 32 nA once SENSE came within 30 mV of VDD, and the coarse step ended below code 255. The off leakage had been checked only with IOUT at 1.6 V, where the switch has 0.38 V of gate overdrive to spare. The switch is now a high-threshold 2/0.5 um PMOS, which leaves SENSE 6 uV below VT in the same case, and rref_leak counts the IDAC's off switch with the rest.
+The first sign-off run read an open sensor as flag 5 at the fast corner. SENSE sat 29 mV below VT, because the IDAC's off output switch (a standard 2/0.15 um PMOS with its gate at VDD) leaked about 32 nA once SENSE came within 30 mV of VDD, and the coarse step ended below code 255. The off leakage had been checked only with IOUT at 1.6 V, where its gate sits 0.38 V above its source. The same leakage had put 10 Mohm at fast 6.0% low, against 1.0% after the fix. The switch is now a high-threshold 2/0.5 um PMOS, which leaves SENSE 6 uV below VT in the same case, and rref_leak counts the IDAC's off switch with the rest.
