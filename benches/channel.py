@@ -204,7 +204,7 @@ def sample_lines(at, suffix=""):
     lines = []
     for name in RESULT_BITS + ["done"]:
         lines.append(f"meas tran bench_{name}{suffix}_v find v({name}) at={at:.6g}")
-        lines.append(f"let bench_{name}{suffix} = bench_{name}{suffix}_v / {{vdd_level}}")
+        lines.append(f"let bench_{name}{suffix} = bench_{name}{suffix}_v / vdd_level")
         lines.append(f"print bench_{name}{suffix}")
     return lines
 
@@ -234,11 +234,10 @@ def convert(corner, logic, rsense, name, temp=None, vdd=None):
     start = FIRST_EDGE
     tstop = start + MAX_CLOCKS * PERIOD + 0.2 * PERIOD
     extra = "\n".join([
-        "let vdd_level = " + f"{vdd_value:.4g}",
-        "let tend = time[length(time) - 1]",
-        "let bench_tend = tend",
-        "print bench_tend",
+        f"let vdd_level = {vdd_value:.4g}",
         "let last = length(time) - 1",
+        "let bench_tend = time[last]",
+        "print bench_tend",
     ] + [f"let bench_{bit} = v({bit})[last] / vdd_level\nprint bench_{bit}" for bit in RESULT_BITS + ["done"]])
     deck = conversion_deck(corner, logic, rsense, [start], tstop, True, extra, temp, vdd)
     figures = run_deck(corner.folder, name, deck)
@@ -307,7 +306,6 @@ def mode_settle(corner, logic):
     sample_second = second + 16.8 * PERIOD
     extra = "\n".join([f"let vdd_level = {corner.vdd:.4g}"]
                       + sample_lines(sample_first, "_a") + sample_lines(sample_second, "_b"))
-    extra = extra.replace("{vdd_level}", "vdd_level")
     deck = conversion_deck(corner, logic, SETTLE_OHM, [first, second], tstop, False, extra,
                            csense_switch=(SETTLE_FARAD, first + 16.9 * PERIOD))
     figures = run_deck(corner.folder, "settle", deck)
