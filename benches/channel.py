@@ -248,6 +248,11 @@ def convert(corner, logic, rsense, name, temp=None, vdd=None):
     return flag, code, clocks
 
 
+def print_clocks(clocks):
+    """Clocks to DONE, with 99 for a conversion that never finished."""
+    print(f"clocks = {clocks:.2f}" if math.isfinite(clocks) else "clocks = 99")
+
+
 def mode_convert(corner, logic):
     flag, code, clocks = convert(corner, logic, corner.rsense, "convert")
     ideal_flag, ideal_code = range_map.ideal(corner.rsense)
@@ -257,9 +262,10 @@ def mode_convert(corner, logic):
     print(f"code = {code}")
     print(f"ideal_flag = {ideal_flag}")
     print(f"ideal_code = {ideal_code}")
-    print(f"clocks = {clocks:.2f}" if math.isfinite(clocks) else "clocks = 99")
-    if range_map.in_window(flag, code) and math.isfinite(range_map.estimate(flag, code)):
-        print(f"estimate_ohm = {range_map.estimate(flag, code):.4g}")
+    print_clocks(clocks)
+    estimate = range_map.estimate(flag, code) if range_map.in_window(flag, code) else math.inf
+    if math.isfinite(estimate):
+        print(f"estimate_ohm = {estimate:.4g}")
     print(f"code_error_lsb = {error}")
     print(f"ok = {ok}")
 
@@ -295,7 +301,7 @@ def mode_open(corner, logic):
     flag, code, clocks = convert(corner, logic, OPEN_OHM, "convert")
     print(f"flag = {flag}")
     print(f"code = {code}")
-    print(f"clocks = {clocks:.2f}" if math.isfinite(clocks) else "clocks = 99")
+    print_clocks(clocks)
 
 
 def mode_settle(corner, logic):
