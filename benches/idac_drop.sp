@@ -17,7 +17,8 @@ RB1 hi b1 1k
 RB0 lo b0 1k
 REN hi eni 1k
 
-XDAC vdd iref b7 b6 b5 b4 b3 b2 b1 b0 eni iout vbp 0 idac
+XDAC vdd vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 0 idac
+XSTEER vdd iref vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 b7 b6 b5 b4 b3 b2 b1 b0 eni iout 0 idac_steer
 XBIAS vbp ibias vdd 0 bias
 
 * comparator tail input, modelled as its NMOS diode

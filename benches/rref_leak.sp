@@ -27,7 +27,8 @@ xpar sense enp 0 rpar
 
 * IDAC switched off on SENSE, with the hub's reference current
 iref iref 0 1.024u
-xidac vdd iref low low low low low low low low low sense vbp 0 idac
+xidac vdd vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 0 idac
+xsteer vdd iref vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 low low low low low low low low low sense 0 idac_steer
 
 * 10 Mohm sensor with its ammeter, and a check current
 rsensor sense sensor_low 10Meg
