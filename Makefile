@@ -5,7 +5,7 @@ RSENSE ?= 316k
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all netlists logic test convert signoff pending lock clean
+.PHONY: all netlists logic test convert signoff pending lock clean layout extract layout-plot crossings
 
 all: logic test
 
@@ -27,8 +27,39 @@ test: logic
 convert: logic
 	signoff sim $(CONFIG) convert --corner $(CORNER) --at rsense=$(RSENSE)
 
+# Draw the IDAC unit array and plot it
+# Magic ends a batch script that fails with status 0, so the GDS is removed first and checked after.
+.PHONY: layout layout-plot
+PYTHON_EXE ?= python3
+
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/idac.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/idac.tcl </dev/null
+	test -s $(BUILD)/layout/idac.gds
+
+# Merged extraction of the array for the channel benches
+# Magic writes a merged unit count as M, which multiplies but shares one mismatch draw. The kit
+# scales its draw by sqrt(mult), so mult is set to the same count, as in circuits/idac.sp.
+extract: layout
+	rm -f $(BUILD)/layout/idac_flat.spice $(BUILD)/layout/idac_merged.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl </dev/null
+	test -s $(BUILD)/layout/idac_flat.spice
+	{ echo "* idac, merged extraction of build/layout/idac.gds, written by make extract"; \
+	  sed -e "s/^\.subckt idac_flat.*/$$(grep '^\.subckt idac ' circuits/idac.sp)/" \
+	      -e 's/ M=\([0-9][0-9]*\)$$/ mult=\1 m=\1/' $(BUILD)/layout/idac_flat.spice; } > $(BUILD)/layout/idac_merged.spice
+	grep -q '^\.subckt idac VDD' $(BUILD)/layout/idac_merged.spice
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
 signoff: logic
 	signoff run $(CONFIG)
+
+# Run the block benches at the crossed corners, outside CI
+.PHONY: crossings
+crossings:
+	signoff run crossings/crossings.toml -j 2 --out $(BUILD)/crossings
 
 pending:
 	@cat signoff/pending

@@ -5,8 +5,13 @@
 * supplies and bias
 vsupply vdd 0 {vdd}
 vhalf half 0 {vdd/2}
-* stands in for the bias block
-ibias vdd nbias 2u
+* comparator bias from the hub's reference through the IDAC's reference leg
+iref iref 0 1.024u
+vlow low 0 0
+xidac vdd vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 0 idac
+xsteer vdd iref vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 low low low low low low low low low iout 0 idac_steer
+riout iout 0 1Meg
+xbias vbp nbias vdd 0 bias
 
 * inputs through 1 kohm, INP ramps across the tap
 vcm cmsrc 0 0.9
