@@ -61,3 +61,27 @@ With 250 units the bias gave 2.047 uA at tt, because its drain sits near 0.9 V a
 ## IDAC output switch leaked with an open sensor
 
 The first sign-off run read an open sensor as flag 5 at the fast corner. SENSE sat 29 mV below VT, because the IDAC's off output switch (a standard 2/0.15 um PMOS with its gate at VDD) leaked about 32 nA once SENSE came within 30 mV of VDD, and the coarse step ended below code 255. The off leakage had been checked only with IOUT at 1.6 V, where its gate sits 0.38 V above its source. The same leakage had put 10 Mohm at fast 6.0% low, against 1.0% after the fix. The switch is now a high-threshold 2/0.5 um PMOS, which leaves SENSE 6 uV below VT in the same case, and rref_leak counts the IDAC's off switch with the rest.
+
+## N-well taps inside the IDAC array
+
+With n-well taps only in the ring round the array, Magic reported 1,098 LU.3 errors (p-diffusion farther than 15 um from an n-tap), because the middle of a 120 um array is too far from the ring. Every unit now has an n-well tap under its VDD line, beside the cascode.
+
+## Magic batch runs hide script errors
+
+Magic exits with status 0 when a batch Tcl script fails, so a broken layout/idac.tcl would have left an old GDS in place. `make layout` deletes the GDS first and fails if it is not written again, and `make extract` does the same with its netlist.
+
+## Via2 enclosure on the array's buses
+
+The first bus taps gave 1,040 via2.4a errors, because the metal-2 track was narrower than the via. Each bus tap now has its own larger metal-2 pad.
+
+## Flat extraction doubled the channel's set-up time
+
+With Magic's flat extraction of the array (858 devices and 174 capacitors), one two-step conversion at tt took 215 s of one core, of which 112 s was set-up ("Subckt and Param expansion" in ngspice's rusage), against about 30 s of set-up on the schematic. The kit's MOSFET subcircuit is expanded for every instance, and the cost grows faster than the instance count. `make extract` now extracts the same GDS with equal parallel units merged (19 devices, the same 174 capacitors, 4,569 fF in all), which is what LVS compares, and sets mult to the merged count so that a mismatch sample still draws each leg as that many units. The set-up of the same conversion fell to 40 s.
+
+## RDAC INL over its mismatch budget
+
+The plan gives RDAC INL 0.2% of resistance error at 3 sigma, which at the range edge (a sensor 11.6 times its reference) is 0.037 LSB of tap error. Over 30 samples at tt the worst tap error is 0.082 to 0.265 LSB, so every sample misses. Each 0.69 by 7.18 um segment has about 0.9% sigma (the kit's 2.06% divided by the square root of its area), and the error accumulates along the string. The budget needs about 17 times the segment area, which would also slow the tree, or the calibration path that re-measures the string against a reference resistor. Neither is built, and the row stays open with its figure. At the two worst accuracy points the term costs 0.82% at 3 sigma, and the accuracy row still holds with mismatch (README, error budget).
+
+## RL to RM spread over its mismatch budget
+
+The plan gives RL/RM 0.15% at 3 sigma, so sigma/mean 0.05%. Over 30 samples at tt it is 0.142%, because RL is only four 40 kohm units of about 0.3% sigma each. The budget needs about 9 times the area in RL and more in RM. The row stays open with its figure.
