@@ -24,12 +24,11 @@ test: logic
 	python3 tests/run.py
 
 # Convert one sensor at one corner on transistors
-convert: logic
+convert: logic extract
 	signoff sim $(CONFIG) convert --corner $(CORNER) --at rsense=$(RSENSE)
 
 # Draw the IDAC unit array and plot it
 # Magic ends a batch script that fails with status 0, so the GDS is removed first and checked after.
-.PHONY: layout layout-plot
 PYTHON_EXE ?= python3
 
 layout:
@@ -53,12 +52,12 @@ extract: layout
 layout-plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py
 
-signoff: logic
+signoff: logic extract
 	signoff run $(CONFIG)
+	signoff run signoff/idac.toml
 
 # Run the block benches at the crossed corners, outside CI
-.PHONY: crossings
-crossings:
+crossings: logic extract
 	signoff run crossings/crossings.toml -j 2 --out $(BUILD)/crossings
 
 pending:

@@ -42,7 +42,7 @@ def main(values, output):
     axes.axhline(8, color="red", linestyle="--", linewidth=1, label="limit")
     axes.set_xlabel("sensor resistance (ohm)")
     axes.set_ylabel("error after trim (%)")
-    axes.set_title("Resistance error, schematic, signoff run")
+    axes.set_title("Resistance error, extracted IDAC, signoff run")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     figure.tight_layout()

@@ -85,3 +85,11 @@ The plan gives RDAC INL 0.2% of resistance error at 3 sigma, which at the range 
 ## RL to RM spread over its mismatch budget
 
 The plan gives RL/RM 0.15% at 3 sigma, so sigma/mean 0.05%. Over 30 samples at tt it is 0.142%, because RL is only four 40 kohm units of about 0.3% sigma each. The budget needs about 9 times the area in RL and more in RM. The row stays open with its figure.
+
+## Comparator holds its last decision at fs, 1.98 V, 70 C
+
+At the crossing of fs devices with 1.98 V and 70 C, with both inputs near 0 V, the comparator repeated its previous decision over more than 1.4 mV of input. The low-threshold PMOS pair keeps only about 23 mV between its source and the drains that the fold resistors hold, so the preamplifier's gain falls to about 4. The NAND set-reset latch loads the StrongARM outputs unequally, depending on the state that it holds, and that small gain no longer overrides the difference. Equal inverters between the StrongARM outputs and the set-reset latch brought the error to about 1.2 mV in a scratch run. The fold also needs more headroom for the pair. Neither change is made yet, and the case stays in signoff/pending.
+
+## comp_sweep's time step at two crossings
+
+At ss, 1.62 V, 70 C and at ff, 1.98 V, 0 C the comp_sweep bench gave no figure. With its 1 us time step the set-reset latch flipped at the reset edge, or the StrongARM sat at its balance point (both outputs at 0.73 V) for a whole evaluation, which Gear integration with a long step can hold. A 2 ns step decided cleanly at both, which marks the failures as numerical, but it costs about 6 minutes of one core per input level. The bench keeps its step, and the two cases stay in signoff/pending.
