@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - At ss, 1.62 V, 0 C the standard thresholds add up to more than the supply, so a standard complementary preamplifier has a dead band near 0.5 to 0.65 V. A 600 kohm sensor would be decided by the latch's own offset, up to 12% wrong, between the accuracy points.
      - Both input pairs are low-threshold devices.
-     - ``comp_sweep`` (slow corner, input level 0 to VDD, stretch row); the model row at slow once the model exists (not yet).
+     - ``comp_sweep`` (input level 0 to VDD at every corner, stretch row), and at nine crossed corners by ``make crossings``; the model row at slow once the model exists (not yet).
    * - 10
      - moderate
      - The high step resolves 8.9 nS per code against 3.9 nS per code of the coarse divider where it hands over, so it reads high sensors more coarsely than the code it follows.
