@@ -58,7 +58,7 @@ The project adds its own rows, which gate like the specification's unless marked
 | worst comparator decision error, inputs 0 to VDD (`comp_sweep`, stretch) | at most 1 mV | missed at fast, 1.12 mV at 0.05 VDD (0.32 mV at tt, 0.12 mV at slow) | every corner |
 | off-switch leakage into SENSE at 10 Mohm (`rref_leak`, stretch) | at most 0.9 nA | 0.007 nA | fast |
 
-The comparator benches take their bias from the bias block, mirrored from the IDAC's reference leg with the hub's 1.024 uA on IREF, so the offset rows include the bias chain and its mismatch. The limits of `rdac_inl` and `rl_rm_spread` are the plan's mismatch budget lines, and both rows miss. The error budget below shows what they cost at the worst points.
+The comparator benches take their bias from the bias block, mirrored from the IDAC's reference leg with the hub's 1.024 uA on IREF, so the offset rows include the bias chain and its mismatch. The limits of `rdac_inl` and `rl_rm_spread` come from the mismatch lines of the channel's error budget (oshen-ladder architecture, section Budgets), and both rows miss. The error budget below shows what they cost at the worst points.
 
 Open items are listed in `signoff/pending`, which CI prints. The most important are the real-number model, the logic's own bench and flow, the two mismatch rows above, and the comparator at one crossed corner.
 
@@ -201,7 +201,7 @@ The channel's benches simulate the extracted array too. signoff's own extraction
 
 ## Error budget
 
-The two worst accuracy points sit at the fast corner and read code 25 after a trim at code 137: 1 kohm in the low step (-4.02%) and 100 kohm in the coarse step (-4.66%). There a tap at x = 25.5/256 of VT moves by 1.78 mV for each percent of sensor resistance. The plan placed its most sensitive point at 1 kohm and slow, which reads code 21 after a trim at code 120, at 1.25 mV per percent. The trim tap moves by 4.5 mV per percent at 1.8 V. The mismatch terms below are taken from the mismatch rows of the same sign-off run and added to each point's corner error.
+The two worst accuracy points sit at the fast corner and read code 25 after a trim at code 137: 1 kohm in the low step (-4.02%) and 100 kohm in the coarse step (-4.66%). There a tap at x = 25.5/256 of VT moves by 1.78 mV for each percent of sensor resistance. The error budget of the architecture placed its most sensitive point at 1 kohm and slow, which reads code 21 after a trim at code 120, at 1.25 mV per percent. The trim tap moves by 4.5 mV per percent at 1.8 V. The mismatch terms below are taken from the mismatch rows of the same sign-off run and added to each point's corner error.
 
 | term | 1 kohm, fast | 100 kohm, fast | 1 kohm, slow | from |
 |---|---|---|---|---|
@@ -216,7 +216,7 @@ The two worst accuracy points sit at the fast corner and read code 25 after a tr
 
 The RDAC terms use the worst tap of the worst sample at both codes, so they are bounds rather than 3-sigma figures. The whole channel with mismatch, in the `accuracy_mismatch` row, read between 2.50% and 4.66% at the two fast points over 6 samples. The mismatch moved only the trim code (136 or 137), never the conversion code.
 
-The plan budgets 0.2% for RDAC INL and 0.15% for RL against RM, and the drawn units give up to 1.35% and 0.43%. The 8% row still holds, with 1.85% of margin at the worst point, because the corner errors are smaller than the plan's 7.0%. Each 0.69 by 7.18 um string segment has about 0.9% sigma, so meeting the INL line needs about 17 times the segment area, or the calibration path that re-measures the string against a reference resistor.
+The architecture's error budget gives 0.2% to RDAC INL and 0.15% to RL against RM, and the drawn units give up to 1.35% and 0.43%. The 8% row still holds, with 1.85% of margin at the worst point, because the corner errors are smaller than the 7.0% that the same budget allows. Each 0.69 by 7.18 um string segment has about 0.9% sigma, so meeting the INL line needs about 17 times the segment area, or the calibration path that re-measures the string against a reference resistor.
 
 ## Crossed corners
 

@@ -80,11 +80,11 @@ With Magic's flat extraction of the array (858 devices and 174 capacitors), one 
 
 ## RDAC INL over its mismatch budget
 
-The plan gives RDAC INL 0.2% of resistance error at 3 sigma, which at the range edge (a sensor 11.6 times its reference) is 0.037 LSB of tap error. Over 30 samples at tt the worst tap error is 0.082 to 0.265 LSB, so every sample misses. Each 0.69 by 7.18 um segment has about 0.9% sigma (the kit's 2.06% divided by the square root of its area), and the error accumulates along the string. The budget needs about 17 times the segment area, which would also slow the tree, or the calibration path that re-measures the string against a reference resistor. Neither is built, and the row stays open with its figure. At the two worst accuracy points the term costs 0.82% at 3 sigma, and the accuracy row still holds with mismatch (README, error budget).
+The error budget of the architecture (oshen-ladder architecture, section Budgets) gives RDAC INL 0.2% of resistance error at 3 sigma, which at the range edge (a sensor 11.6 times its reference) is 0.037 LSB of tap error. Over 30 samples at tt the worst tap error is 0.082 to 0.265 LSB, so every sample misses. Each 0.69 by 7.18 um segment has about 0.9% sigma (the kit's 2.06% divided by the square root of its area), and the error accumulates along the string. The budget needs about 17 times the segment area, which would also slow the tree, or the calibration path that re-measures the string against a reference resistor. Neither is built, and the row stays open with its figure. At the two worst accuracy points the term costs 0.82% at 3 sigma, and the accuracy row still holds with mismatch (README, error budget).
 
 ## RL to RM spread over its mismatch budget
 
-The plan gives RL/RM 0.15% at 3 sigma, so sigma/mean 0.05%. Over 30 samples at tt it is 0.142%, because RL is only four 40 kohm units of about 0.3% sigma each. The budget needs about 9 times the area in RL and more in RM. The row stays open with its figure.
+The same budget gives RL/RM 0.15% at 3 sigma, so sigma/mean 0.05%. Over 30 samples at tt it is 0.142%, because RL is only four 40 kohm units of about 0.3% sigma each. The budget needs about 9 times the area in RL and more in RM. The row stays open with its figure.
 
 ## Comparator holds its last decision at fs, 1.98 V, 70 C
 
