@@ -30,11 +30,12 @@ convert: logic extract
 # Draw the IDAC unit array and plot it
 # Magic ends a batch script that fails with status 0, so the GDS is removed first and checked after.
 PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
 	mkdir -p $(BUILD)/layout
 	rm -f $(BUILD)/layout/idac.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/idac.tcl </dev/null
+	$(MAGIC) layout/idac.tcl </dev/null
 	test -s $(BUILD)/layout/idac.gds
 
 # Merged extraction of the array for the channel benches
@@ -42,7 +43,7 @@ layout:
 # scales its draw by sqrt(mult), so mult is set to the same count, as in circuits/idac.sp.
 extract: layout
 	rm -f $(BUILD)/layout/idac_flat.spice $(BUILD)/layout/idac_merged.spice
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/extract.tcl </dev/null
+	$(MAGIC) layout/extract.tcl </dev/null
 	test -s $(BUILD)/layout/idac_flat.spice
 	{ echo "* idac, merged extraction of build/layout/idac.gds, written by make extract"; \
 	  sed -e "s/^\.subckt idac_flat.*/$$(grep '^\.subckt idac ' circuits/idac.sp)/" \
