@@ -1,19 +1,23 @@
-"""IDAC layout plot"""
+"""Layout plot of a GDS with the kit's layer colours"""
 
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = "build/layout/idac.gds"
-PNG = "doc/idac_layout.png"
-WIDTH = 1200
-HEIGHT = 920
+USAGE = "usage: plot_layout.py GDS PNG WIDTH HEIGHT"
 
 
-def main():
-    if not os.path.isfile(GDS):
-        sys.exit(f"{GDS} is missing; run make layout first")
+def main(argv):
+    if len(argv) != 5:
+        sys.exit(USAGE)
+    gds, png = argv[1], argv[2]
+    try:
+        width, height = int(argv[3]), int(argv[4])
+    except ValueError:
+        sys.exit(USAGE)
+    if not os.path.isfile(gds):
+        sys.exit(f"{gds} is missing; build it first (make layout or make flow)")
     if "PDK_ROOT" not in os.environ:
         sys.exit("PDK_ROOT is not set")
     layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
@@ -21,19 +25,19 @@ def main():
         sys.exit(f"layer properties {layers} are missing")
 
     # Load the layout with the kit's colours
-    print(f"reading {GDS}")
+    print(f"reading {gds}")
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.load_layer_props(layers)
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
 
-    # Render the whole cell
-    view.save_image(PNG, WIDTH, HEIGHT)
-    print(f"wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
+    # Render the whole top cell
+    view.save_image(png, width, height)
+    print(f"wrote {png} ({os.path.getsize(png) // 1024} kB)")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
