@@ -5,7 +5,7 @@ RSENSE ?= 316k
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all netlists logic test convert signoff pending lock clean layout extract layout-plot crossings
+.PHONY: all netlists logic logic-bench test convert signoff pending lock clean layout extract layout-plot crossings sweep flow flow-plot
 
 all: logic test
 
@@ -22,6 +22,18 @@ $(BUILD)/rtl/ladder_sar.vvp: rtl/ladder_sar.sv benches/lib/ladder_sar_cosim.sv
 
 test: logic
 	python3 tests/run.py
+
+# Run the logic testbench and reset test in Icarus
+logic-bench:
+	SIGNOFF_DIR=$(BUILD)/logic_bench python3 benches/logic.py bench
+	SIGNOFF_DIR=$(BUILD)/logic_bench python3 benches/logic.py reset
+
+# Run the logic through the stock flow and plot the routed block
+flow:
+	python3 flow/flow.py $(BUILD)/flow
+
+flow-plot:
+	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/flow/orfs/results/sky130hd/ladder_sar/base/6_final.gds doc/logic_layout.png 700 700
 
 # Convert one sensor at one corner on transistors
 convert: logic extract
@@ -51,7 +63,7 @@ extract: layout
 	grep -q '^\.subckt idac VDD' $(BUILD)/layout/idac_merged.spice
 
 layout-plot: layout
-	$(PYTHON_EXE) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/layout/idac.gds doc/idac_layout.png 1200 920
 
 signoff: logic extract
 	signoff run $(CONFIG)
@@ -60,6 +72,19 @@ signoff: logic extract
 # Run the block benches at the crossed corners, outside CI
 crossings: logic extract
 	signoff run crossings/crossings.toml -j 2 --out $(BUILD)/crossings
+
+# Sweep the model over the whole range at each corner and join the tables
+SWEEP_CORNERS := tt slow fast
+
+# signoff sim also ends with an error when the row misses, and a miss must still be recorded.
+# A run that failed leaves no sweep.csv, and sweep_table.py stops on that.
+sweep: extract
+	rm -rf $(BUILD)/sweep
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim $(CONFIG) model_sweep --corner $$corner --out $(BUILD)/sweep/$$corner \
+	    || echo "model_sweep at $$corner failed or missed its row, see $(BUILD)/sweep/$$corner"; \
+	done
+	python3 benches/sweep_table.py $(BUILD)/sweep $(SWEEP_CORNERS)
 
 pending:
 	@cat signoff/pending

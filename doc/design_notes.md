@@ -93,3 +93,39 @@ At the crossing of fs devices with 1.98 V and 70 C, with both inputs near 0 V, t
 ## comp_sweep's time step at two crossings
 
 At ss, 1.62 V, 70 C and at ff, 1.98 V, 0 C the comp_sweep bench gave no figure. With its 1 us time step the set-reset latch flipped at the reset edge, or the StrongARM sat at its balance point (both outputs at 0.73 V) for a whole evaluation, which Gear integration with a long step can hold. A 2 ns step decided cleanly at both, which marks the failures as numerical, but it costs about 6 minutes of one core per input level. The bench keeps its step, and the two cases stay in signoff/pending.
+
+## Mid-span sensors of one step can sit on another step's threshold
+
+The sensor in the middle of a coarse code's span below code 24 is not in the middle of a low-step code. The one for coarse code 9 (38.6 kohm) sits 0.05% from a low-step threshold, inside the 0.1% where the model need not match the range map. The logic testbench therefore sweeps the low step by its own codes (0 to 232) and the coarse step from code 23 up, and every sensor that it uses is at least 0.3% from each threshold that decides its result.
+
+## vvp prints a line at $finish
+
+A plain $finish makes vvp print "$finish called at ...", which benches/logic.py would read as garbled output and fail. Both logic testbenches end with $finish(0), which ends silently.
+
+## OpenROAD crashes when it counts fanout violations
+
+The first timing script of the flow called sta::max_fanout_violation_count, and OpenROAD stopped with signal 11 in CheckFanouts. Neither the kit's Liberty nor the SDC sets a fanout limit. flow/flow.py counts slew and capacitance violations only.
+
+## One derate command per side
+
+`set_timing_derate -early 0.95 -late 1.05` stops OpenSTA with STA-0110 (only one of -early and -late). The SDC sets the late and the early derate in two commands.
+
+## Slack at a 1 ms period is coarse
+
+OpenSTA holds times in single precision, so near the 1 ms period a time steps by 0.0625 ns (the flow writes the period back as 999999.9375 ns). Setup slacks are therefore coarse by that much, and hold slacks, which are small numbers, are not. No row is near its limit at that resolution.
+
+## The comparator repeats its last decision
+
+The model's first level sweep ramped the comparator's input upwards only and took the threshold where the decisions turned high, +0.1 to +0.5 mV at tt. With that as an offset the model read 158 kohm at tt as code 34, against 35 on transistors. A falling ramp gave the same thresholds with the opposite sign. Without mismatch the comparator has almost no offset, but within a band of 0.1 to 0.9 mV at tt (up to 2.4 mV near 0 V at fast) it repeats its last decision, because the set-reset latch loads the StrongARM outputs unequally. The level sweep of benches/model.py now ramps up and down at each level, and the model moves its threshold by half that band towards its last decision.
+
+## Threshold steps of 0.2 mV were too coarse for the model
+
+With decisions 0.2 mV apart in the level sweep, the model read 1 kohm at slow as low-step code 20, against 21 on transistors. SENSE sits 0.28 mV above that tap, and the measured threshold was 0.3 mV. The first ramp now spans 1 mV on each side in 0.1 mV steps, and only the levels without a threshold in it get wider ramps (4 mV, then 20 mV).
+
+## An ngspice note split a printed figure
+
+At slow the model bench's operating points needed gmin stepping, and ngspice's note about it, written to stderr, landed in the middle of a printed line of the log (`bench_inl_233 = 1Note: Starting dynamic gmin stepping`). The bench stopped with a missing figure, as it must. The deck now prints every figure after its last analysis.
+
+## A shorted sensor gave SENSE as not-a-number in the model
+
+The model's divider took the sensor's conductance as 1/R, so a 0 ohm sensor gave an infinite conductance and the series of the reference and ground branches gave not-a-number. The logic bench's short-sensor case still read flag 7, because every comparison with not-a-number is false, which is the answer a short gives, not because the model computed it. The model now holds a sensor below 1 mohm at 1 mohm.
