@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -186,7 +187,9 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
         "* XSPICE cuts trtol to 1 whenever a code model is present, which doubles the",
         "* time points; the logic's bridges need no such accuracy, so the default 7 stands.",
         "* Gear integration, because trapezoidal ringing flipped the comparator's SR latch.",
-        ".options klu xtrtol=7 method=gear",
+        "* Bypass reuses the last evaluation of a device whose terminals moved less than its",
+        "* Newton tolerance, which cuts the CPU time of a conversion by about a third.",
+        ".options klu xtrtol=7 method=gear bypass=1",
         f".tran 1u {tstop:.6g} 0 {MAX_STEP}",
         ".control",
         "set num_threads=1",
@@ -216,8 +219,14 @@ def run_deck(folder, name, deck):
         handle.write(deck)
     log = os.path.join(folder, name + ".log")
     print(f"running {name} in {folder}", flush=True)
+
+    # Time the run in CPU seconds, because ngspice's rusage prints only elapsed time
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{name} took {cpu:.1f} s of CPU", flush=True)
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0:

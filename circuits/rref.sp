@@ -1,5 +1,26 @@
 * Reference resistors and switches
 
+* Legs of the 40 kohm high-poly unit in series
+.subckt rref_leg4 A B VSS
+XR1 A n1 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82 $ 40 kohm at tt, 27 C
+XR2 n1 n2 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+XR3 n2 n3 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+XR4 n3 B VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+.ends rref_leg4
+
+.subckt rref_leg10 A B VSS
+XR1 A n1 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82 $ 40 kohm at tt, 27 C
+XR2 n1 n2 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+XR3 n2 n3 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+XR4 n3 n4 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+XR5 n4 n5 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+XR6 n5 n6 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+XR7 n6 n7 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+XR8 n7 n8 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+XR9 n8 n9 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+XR10 n9 B VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+.ends rref_leg10
+
 .subckt rref VDD VT SENSE ENR SELM SELL VSS
 
 * enable and select inverters
@@ -19,38 +40,38 @@ XMdown VT enr_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * and their resistance does not move with SENSE. A transmission gate at SENSE is weak at
 * ss for SENSE near 0.85 to 1.1 V, and one wide enough for RL leaks nanoamps at ff.
 XMselm rm0 selm_b VT VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm, 0.1% of RM
-XRm1 rm0 rm1 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82 $ 40 kohm unit
-XRm2 rm1 rm2 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm3 rm2 rm3 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm4 rm3 rm4 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm5 rm4 rm5 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm6 rm5 rm6 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm7 rm6 rm7 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm8 rm7 rm8 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm9 rm8 rm9 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm10 rm9 rm10 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm11 rm10 rm11 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm12 rm11 rm12 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm13 rm12 rm13 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm14 rm13 rm14 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm15 rm14 rm15 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm16 rm15 rm16 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm17 rm16 rm17 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm18 rm17 rm18 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm19 rm18 rm19 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm20 rm19 rm20 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm21 rm20 rm21 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm22 rm21 rm22 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm23 rm22 rm23 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm24 rm23 rm24 VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRm25 rm24 SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+* RM and RL are split into 100 and 64 units, so that their ratio spreads 0.04% rather than
+* the 0.14% of four whole units in RL. RM is two strings of 50 units in parallel.
+XRma1 rm0 rma1 VSS rref_leg10
+XRma2 rma1 rma2 VSS rref_leg10
+XRma3 rma2 rma3 VSS rref_leg10
+XRma4 rma3 rma4 VSS rref_leg10
+XRma5 rma4 SENSE VSS rref_leg10
+XRmb1 rm0 rmb1 VSS rref_leg10
+XRmb2 rmb1 rmb2 VSS rref_leg10
+XRmb3 rmb2 rmb3 VSS rref_leg10
+XRmb4 rmb3 rmb4 VSS rref_leg10
+XRmb5 rmb4 SENSE VSS rref_leg10
 
 * RL select and units
 XMsell rl0 sell_b VT VDD sky130_fd_pr__pfet_01v8_hvt w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 80 ohm at tt and 30 ohm of spread, high threshold for picoamps off
-XRl1 rl0 SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=83.82 $ four units in parallel, 10 kohm
-XRl2 rl0 SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRl3 rl0 SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
-XRl4 rl0 SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=83.82
+* RL is 16 strings of four units in parallel, 10 kohm
+XRl1 rl0 SENSE VSS rref_leg4
+XRl2 rl0 SENSE VSS rref_leg4
+XRl3 rl0 SENSE VSS rref_leg4
+XRl4 rl0 SENSE VSS rref_leg4
+XRl5 rl0 SENSE VSS rref_leg4
+XRl6 rl0 SENSE VSS rref_leg4
+XRl7 rl0 SENSE VSS rref_leg4
+XRl8 rl0 SENSE VSS rref_leg4
+XRl9 rl0 SENSE VSS rref_leg4
+XRl10 rl0 SENSE VSS rref_leg4
+XRl11 rl0 SENSE VSS rref_leg4
+XRl12 rl0 SENSE VSS rref_leg4
+XRl13 rl0 SENSE VSS rref_leg4
+XRl14 rl0 SENSE VSS rref_leg4
+XRl15 rl0 SENSE VSS rref_leg4
+XRl16 rl0 SENSE VSS rref_leg4
 
 * wire estimates
 Cwvt VT VSS 40f

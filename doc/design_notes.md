@@ -80,11 +80,20 @@ With Magic's flat extraction of the array (858 devices and 174 capacitors), one 
 
 ## RDAC INL over its mismatch budget
 
-The error budget of the architecture (oshen-ladder architecture, section Budgets) gives RDAC INL 0.2% of resistance error at 3 sigma, which at the range edge (a sensor 11.6 times its reference) is 0.037 LSB of tap error. Over 30 samples at tt the worst tap error is 0.082 to 0.265 LSB, so every sample misses. Each 0.69 by 7.18 um segment has about 0.9% sigma (the kit's 2.06% divided by the square root of its area), and the error accumulates along the string. The budget needs about 17 times the segment area, which would also slow the tree, or the calibration path that re-measures the string against a reference resistor. Neither is built, and the row stays open with its figure. At the two worst accuracy points the term costs 0.82% at 3 sigma, and the accuracy row still holds with mismatch (README, error budget).
+The error budget of the architecture (oshen-ladder architecture, section Budgets) gives RDAC INL 0.2% of resistance error at 3 sigma, which at the range edge is 0.037 LSB of tap error in every one of 30 tt samples. With 0.69 by 7.18 um segments the worst tap over 30 samples was 0.265 LSB. The first estimate (17 times the area) took only the body mismatch of the high-poly resistor, 2.06% divided by the square root of its area in um2. The kit's model also gives each resistor a head mismatch of 6.3% divided by the square root of its width, and at 0.69 um the two terms are about equal, so a segment had 1.15% sigma. The tap error behaves as a random walk tied at both ends of the string, so the row needs about 0.16% per segment. The segments were widened at a constant 3.9 kohm, and each width was run with `signoff sim signoff/oshen_ladder.toml rdac_inl --corner tt --samples 30` and `rdac_settle --corner slow`:
+
+| segment (um) | string area (um2) | worst INL of 30 samples | rdac_settle at slow |
+|---|---|---|---|
+| 0.69 by 7.18 | 1,268 | 0.265 LSB | 6.7 us |
+| 1.41 by 15.76 | 5,689 | 0.128 LSB | 7.1 us |
+| 2.85 by 33.045 | 24,110 | 0.063 LSB | 7.8 us |
+| 5.73 by 67.69 | 99,293 | 0.031 LSB | 10.6 us |
+
+Only the widest of the kit's standard widths meets the row, and the string now uses it. Its 10.8 pF of poly to substrate slows the tap settling by about 4 us, well inside the 50 us limit. The cost is about 0.1 mm2 of poly body.
 
 ## RL to RM spread over its mismatch budget
 
-The same budget gives RL/RM 0.15% at 3 sigma, so sigma/mean 0.05%. Over 30 samples at tt it is 0.142%, because RL is only four 40 kohm units of about 0.3% sigma each. The budget needs about 9 times the area in RL and more in RM. The row stays open with its figure.
+The same budget holds RL/RM to 0.05% sigma/mean. A 40 kohm unit has about 0.28% sigma, and with RL as four units in parallel RL alone gave 0.14% (0.142% measured over 30 tt samples). For one unit size the ratio's variance goes as 1/nL + 1/nM, so RL and RM must both hold many units. Wider 1.41 um units in the old arrangement gave 0.068%, and 2.85 um units 0.033% at 17 times the area. RL is now 16 strings of four units in parallel and RM two strings of 50, from the same unit, so the nominal ratio holds. That arrangement gave 0.043% at 5.7 times the area of the old one (`signoff sim signoff/oshen_ladder.toml rref_ratio --corner tt --samples 30`). RL's network adds about 0.4 pF on SENSE, and the settle row still read 0 LSB at every corner in those runs.
 
 ## Comparator holds its last decision at fs, 1.98 V, 70 C
 
@@ -129,3 +138,19 @@ At slow the model bench's operating points needed gmin stepping, and ngspice's n
 ## A shorted sensor gave SENSE as not-a-number in the model
 
 The model's divider took the sensor's conductance as 1/R, so a 0 ohm sensor gave an infinite conductance and the series of the reference and ground branches gave not-a-number. The logic bench's short-sensor case still read flag 7, because every comparison with not-a-number is false, which is the answer a short gives, not because the model computed it. The model now holds a sensor below 1 mohm at 1 mohm.
+
+## Device bypass in the channel benches
+
+Most of a conversion's CPU time goes into evaluating the channel's 903 MOSFETs at every Newton iteration, about 11,000 of them per conversion, and set-up takes only about 4 s. The channel decks now set `.options bypass=1`, so ngspice reuses a device's last evaluation when its terminal voltages have moved less than the convergence tolerance. In runs paired with the old deck at tt and 31.6 Mohm, one conversion took 56.7 s and 46.6 s of one core, against 78.5 s and 73.5 s. Flag and code were unchanged at 31.6 Mohm, 316 kohm and 3.16 kohm, and the comparator input at the 16 decisions moved by at most 51 uV, well inside the 319 uV by which the 25 us step limit itself differs from a 5 us run. The comparator's own benches keep their settings, because their figures are fractions of a millivolt.
+
+## Step limit kept at 25 us
+
+A 100 us step limit removed 400 of the 2,931 time points of a conversion. Those points need only one or two iterations each, so the conversion got only about 3% faster. The longer steps also let SENSE settle wrongly after the first decision of the high step, and the comparator input at a decision was off by up to 3.9 mV against a 5 us run. The limit stays at 25 us.
+
+## ngspice's rusage gives elapsed time
+
+The `rusage` command of this ngspice 45 prints only the elapsed time, which grows with the load on the machine, and the conversion times first recorded (66 to 117 s) were read from it. benches/channel.py now prints the CPU time of every ngspice run from the operating system's own count for child processes. Measured that way, one conversion at 31.6 Mohm took 71 to 87 s of one core before device bypass.
+
+## rref_leak runs without mismatch
+
+rref_leak reads RM's current from the drop across RM and a replica unit beside the channel, and the replica's own mismatch draw then reads as leakage (0.85 and 0.46 nA in two fast samples, against 0.007 nA without mismatch). Its row is a stretch row and runs without samples. A deck fit for mismatch would take RM from two operating points with different sensors, as the model bench does, at the cost of the leakage's own dependence on SENSE.
