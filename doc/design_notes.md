@@ -95,13 +95,15 @@ Only the widest of the kit's standard widths meets the row, and the string now u
 
 The same budget holds RL/RM to 0.05% sigma/mean. A 40 kohm unit has about 0.28% sigma, and with RL as four units in parallel RL alone gave 0.14% (0.142% measured over 30 tt samples). For one unit size the ratio's variance goes as 1/nL + 1/nM, so RL and RM must both hold many units. Wider 1.41 um units in the old arrangement gave 0.068%, and 2.85 um units 0.033% at 17 times the area. RL is now 16 strings of four units in parallel and RM two strings of 50, from the same unit, so the nominal ratio holds. That arrangement gave 0.043% at 5.7 times the area of the old one (`signoff sim signoff/oshen_ladder.toml rref_ratio --corner tt --samples 30`). RL's network adds about 0.4 pF on SENSE, and the settle row still read 0 LSB at every corner in those runs.
 
-## Comparator holds its last decision at fs, 1.98 V, 70 C
+## Comparator held its last decision at fs, 1.98 V, 70 C
 
-At the crossing of fs devices with 1.98 V and 70 C, with both inputs near 0 V, the comparator repeated its previous decision over more than 1.4 mV of input. The low-threshold PMOS pair keeps only about 23 mV between its source and the drains that the fold resistors hold, so the preamplifier's gain falls to about 4. The NAND set-reset latch loads the StrongARM outputs unequally, depending on the state that it holds, and that small gain no longer overrides the difference. Equal inverters between the StrongARM outputs and the set-reset latch brought the error to about 1.2 mV in a scratch run. The fold also needs more headroom for the pair. Neither change is made yet, and the case stays in signoff/pending.
+At the crossing of fs devices with 1.98 V and 70 C, with both inputs near 0 V, the comparator repeated its previous decision over more than 2 mV of input. comp_sweep found no held decision in its ramp of 2 mV either side at 0 V, and gave 0.88 mV at 0.05 VDD. The NAND set-reset latch loaded the two StrongARM outputs with gate capacitance that depended on the state it held. The low-threshold PMOS pair keeps only 23 mV between its source and the fold there, so the preamplifier's gain was too small to override that difference.
+
+Three changes were tried at that crossing (`signoff sim crossings/crossings.toml comp_sweep --corner fs_1v98_70c`). Lowering the fold to 0.1 V, with the fold and replica resistors at half their value, raised the PMOS pair's headroom to 79 mV but still left 1.04 mV at 0 V. An inverter on each StrongARM output driving a NOR set-reset latch gave 0.036 mV. Both together gave 0.004 mV. The inverters and the NOR latch are kept, and the fold keeps its 0.2 V. Both inverters hold the same state until the decision, so the latch's state no longer reaches la and lb. The worst decision error is now 0.08 mV at tt and slow and 0.12 mV at fast in those runs. Every comp_offset sample at tt moved down by 0.2 mV, which was half the band of repeated decisions, and the sigma did not change. An earlier scratch run with inverters before the NAND latch had given about 1.2 mV, and its netlist was not kept, so the difference could not be traced.
 
 ## comp_sweep's time step at two crossings
 
-At ss, 1.62 V, 70 C and at ff, 1.98 V, 0 C the comp_sweep bench gave no figure. With its 1 us time step the set-reset latch flipped at the reset edge, or the StrongARM sat at its balance point (both outputs at 0.73 V) for a whole evaluation, which Gear integration with a long step can hold. A 2 ns step decided cleanly at both, which marks the failures as numerical, but it costs about 6 minutes of one core per input level. The bench keeps its step, and the two cases stay in signoff/pending.
+With the NAND set-reset latch, comp_sweep gave no figure at ss, 1.62 V, 70 C and at ff, 1.98 V, 0 C. Its 1 us step let that latch flip at the reset edge, or held the StrongARM at its balance point for a whole evaluation. A 100 ns maximum step was not enough, because at ss the latch still flipped at the reset edge at 0.4 and 0.45 VDD. Breakpoints every 10 to 50 ns for 300 to 500 ns after each clock edge decided at every level, but the figure near 0 V at ff moved with the step (0.80 to 0.88 mV, against 0.44 mV with a 2 ns step at 0.05 VDD). The NOR latch behind inverters decides cleanly at both crossings with the bench's own 1 us step, with a worst error of 0.12 mV at each, so the bench keeps its step.
 
 ## Mid-span sensors of one step can sit on another step's threshold
 
@@ -125,7 +127,7 @@ OpenSTA holds times in single precision, so near the 1 ms period a time steps by
 
 ## The comparator repeats its last decision
 
-The model's first level sweep ramped the comparator's input upwards only and took the threshold where the decisions turned high, +0.1 to +0.5 mV at tt. With that as an offset the model read 158 kohm at tt as code 34, against 35 on transistors. A falling ramp gave the same thresholds with the opposite sign. Without mismatch the comparator has almost no offset, but within a band of 0.1 to 0.9 mV at tt (up to 2.4 mV near 0 V at fast) it repeats its last decision, because the set-reset latch loads the StrongARM outputs unequally. The level sweep of benches/model.py now ramps up and down at each level, and the model moves its threshold by half that band towards its last decision.
+The model's first level sweep ramped the comparator's input upwards only and took the threshold where the decisions turned high, +0.1 to +0.5 mV at tt. With that as an offset the model read 158 kohm at tt as code 34, against 35 on transistors. A falling ramp gave the same thresholds with the opposite sign. Without mismatch the comparator has almost no offset, but within a band of 0.1 to 0.9 mV at tt (up to 2.4 mV near 0 V at fast) it repeats its last decision, because the set-reset latch loads the StrongARM outputs unequally. The level sweep of benches/model.py now ramps up and down at each level, and the model moves its threshold by half that band towards its last decision. The NOR set-reset latch behind inverters later narrowed that band to about 0.1 mV, and the level sweep still measures it.
 
 ## Threshold steps of 0.2 mV were too coarse for the model
 
