@@ -193,7 +193,7 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
         f".tran 1u {tstop:.6g} 0 {MAX_STEP}",
         ".control",
         "set num_threads=1",
-        "save v(done) v(sense) v(flag2) v(flag1) v(flag0) v(code7) v(code6) v(code5) v(code4)"
+        "save v(clk) v(done) v(sense) v(flag2) v(flag1) v(flag0) v(code7) v(code6) v(code5) v(code4)"
         " v(code3) v(code2) v(code1) v(code0) i(vsup) i(vsense)",
     ]
     if stop_on_done:
@@ -238,7 +238,7 @@ def run_deck(folder, name, deck):
 
 
 def convert(corner, logic, rsense, name, temp=None, vdd=None):
-    """One whole conversion; returns flag, code and clocks to done."""
+    """One whole conversion; returns flag, code, clocks to done and SENSE at the last decision."""
     vdd_value = corner.vdd if vdd is None else vdd
     start = FIRST_EDGE
     tstop = start + MAX_CLOCKS * PERIOD + 0.2 * PERIOD
@@ -247,14 +247,18 @@ def convert(corner, logic, rsense, name, temp=None, vdd=None):
         "let last = length(time) - 1",
         "let bench_tend = time[last]",
         "print bench_tend",
+        f"meas tran bench_sense_last find v(sense) when v(clk)={0.5 * vdd_value:.4g} fall=LAST",
+        "print bench_sense_last",
     ] + [f"let bench_{bit} = v({bit})[last] / vdd_level\nprint bench_{bit}" for bit in RESULT_BITS + ["done"]])
     deck = conversion_deck(corner, logic, rsense, [start], tstop, True, extra, temp, vdd)
     figures = run_deck(corner.folder, name, deck)
     flag, code = decode(figures)
+    if "sense_last" not in figures:
+        raise BenchError(f"the conversion {name} printed no SENSE at its last decision")
     if figures.get("done", 0) < 0.5:
-        return flag, code, math.inf
+        return flag, code, math.inf, figures["sense_last"]
     clocks = (figures["tend"] - start) / PERIOD
-    return flag, code, clocks
+    return flag, code, clocks, figures["sense_last"]
 
 
 def print_clocks(clocks):
@@ -263,7 +267,7 @@ def print_clocks(clocks):
 
 
 def mode_convert(corner, logic):
-    flag, code, clocks = convert(corner, logic, corner.rsense, "convert")
+    flag, code, clocks, _ = convert(corner, logic, corner.rsense, "convert")
     ideal_flag, ideal_code = range_map.ideal(corner.rsense)
     error = code_error(flag, code, ideal_flag, ideal_code)
     ok = int(clocks <= MAX_CLOCKS and range_map.in_window(flag, code))
@@ -280,11 +284,11 @@ def mode_convert(corner, logic):
 
 
 def mode_accuracy(corner, logic):
-    trim_flag, trim_code, _ = convert(corner, logic, TRIM_OHM, "trim", temp=27, vdd=1.8)
+    trim_flag, trim_code, _, _ = convert(corner, logic, TRIM_OHM, "trim", temp=27, vdd=1.8)
     if trim_flag not in range_map.COARSE_FLAGS or trim_flag == range_map.FLAG_OPEN:
         raise BenchError(f"the trim conversion gave flag {trim_flag}, not a coarse code")
     gain = TRIM_OHM / range_map.estimate(trim_flag, trim_code)
-    flag, code, clocks = convert(corner, logic, corner.rsense, "convert")
+    flag, code, _, sense = convert(corner, logic, corner.rsense, "convert")
     estimate = range_map.estimate(flag, code, gain)
     error = error_percent(estimate, corner.rsense)
     print(f"trim_code = {trim_code}")
@@ -296,9 +300,12 @@ def mode_accuracy(corner, logic):
     print(f"error_signed_pct = {error:.3f}")
     print(f"error_pct = {abs(error):.3f}")
 
+    # Print an analog quantity beside the codes, because a mismatch draw that moves no code still moves SENSE
+    print(f"sense_last_mv = {sense * 1e3:.4f}")
+
 
 def mode_range(corner, logic):
-    flag, code, _ = convert(corner, logic, corner.rsense, "convert")
+    flag, code, _, _ = convert(corner, logic, corner.rsense, "convert")
     expected = range_map.expected_flag(corner.rsense)
     print(f"flag = {flag}")
     print(f"code = {code}")
@@ -307,7 +314,7 @@ def mode_range(corner, logic):
 
 
 def mode_open(corner, logic):
-    flag, code, clocks = convert(corner, logic, OPEN_OHM, "convert")
+    flag, code, clocks, _ = convert(corner, logic, OPEN_OHM, "convert")
     print(f"flag = {flag}")
     print(f"code = {code}")
     print_clocks(clocks)

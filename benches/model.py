@@ -545,7 +545,7 @@ def mode_model(corner, logic):
     model_codes = [result[:2] for result in run_model(corner.folder, DECADE_VALUES)]
     transistor = []
     for value, (model_flag, model_code) in zip(DECADE_VALUES, model_codes):
-        flag, code, _ = channel.convert(corner, logic, value, f"convert_{format_ohm(value)}")
+        flag, code, _, _ = channel.convert(corner, logic, value, f"convert_{format_ohm(value)}")
         transistor.append((flag, code))
         print(f"{format_ohm(value)}: transistors flag {flag} code {code}, model flag {model_flag} code {model_code}",
               flush=True)
