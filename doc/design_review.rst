@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases on paper. A second reading of the plan and the specification added cases 11 to 13. The table keeps each finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where no run covers a finding yet, the table says so.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases on paper. A second reading of the plan and the specification added cases 11 to 13. A later change to the plan (wider RDAC segments, RL and RM split into more units, a NOR set-reset latch behind inverters in the comparator, and device bypass in the channel benches) was reviewed the same way, with the specification and the changed plan only, and added cases 14 to 19. The table keeps each finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where no run covers a finding yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - serious
      - At ss, 1.62 V, 0 C the standard thresholds add up to more than the supply, so a standard complementary preamplifier has a dead band near 0.5 to 0.65 V. A 600 kohm sensor would be decided by the latch's own offset, up to 12% wrong, between the accuracy points.
      - Both input pairs are low-threshold devices.
-     - ``comp_sweep`` (input level 0 to VDD at every corner, stretch row), and at nine crossed corners by ``make crossings``; the model row at slow once the model exists (not yet).
+     - ``comp_sweep`` (input level 0 to VDD at every corner, stretch row), and at nine crossed corners by ``make crossings``; ``model`` and ``model_sweep`` at slow, whose level sweep carries the comparator's offset against input level into the model.
    * - 10
      - moderate
      - The high step resolves 8.9 nS per code against 3.9 nS per code of the coarse divider where it hands over, so it reads high sensors more coarsely than the code it follows.
@@ -77,3 +77,33 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - RP drifts 2.3% from 27 C to 70 C, which is 29% of a 112.5 Mohm sensor's conductance at fast, and 14% at slow. A zoom or a vernier on RP's taps keeps that error at any resolution, so it cannot reach the stretch row.
      - RP serves the IDAC search only, and its vernier taps are not used. The zoom that opens ENP and reads SENSE against VCM with a small IDAC current is not built yet.
      - Not yet; the stretch row ``accuracy_top`` prints the present figure.
+   * - 14
+     - moderate
+     - The RDAC segments (5.73 by 67.69 um) are sized so that the worst of all 255 taps stays within 0.037 LSB in every one of 30 samples, which is about 24 segment sigmas. The budget line is one sigma at the range-edge taps, which 1.41 by 15.85 um segments meet at a seventeenth of the area and 1.4 pF instead of 14 to 18 pF of poly.
+     - No change. The project's row holds every sample's worst tap, which is stricter than the budget line, and a row is never eased. The poly's capacitance slows the tap settling to 10.6 us at slow, against 50 us.
+     - ``rdac_inl`` (tt, 30 samples) and ``rdac_settle`` (slow).
+   * - 15
+     - moderate
+     - The kit's per-width high-poly models give a body mismatch of 3.17% over the square root of the area, and the figures quoted for the change are about 0.63 times that. With it the string's worst tap over 30 samples would read about 0.044 LSB and RL/RM 0.067%, both over the project's rows.
+     - No change. signoff simulates the kit's combined models, whose body mismatch of 2.06% over the square root of the area is fitted to measured data, as their model file notes. Under that set both rows hold. No bench checks one unit's draw against a known spread.
+     - ``rdac_inl`` and ``rl_rm_spread`` on the combined models; the per-width figure is not simulated.
+   * - 16
+     - minor
+     - RL as eight parallel pairs of units with RM at 25 in series meets a 0.15% RL/RM line with 41 units instead of 164, and every added unit costs simulation time.
+     - No change. The project's row reads the line as three sigma (0.05% sigma/mean), which 41 units do not meet. Four units in series in each RL string also cut the voltage coefficient across each unit. One conversion takes 64.6 s of one core with 164 units, inside the 90 s budget.
+     - ``rl_rm_spread``; the README's timing table.
+   * - 17
+     - minor
+     - The select switches sit at VT, so the bodies of RL and RM (about 1.2 and 1.9 pF at ss with their sidewalls) stay on SENSE in the high step. With RP's own capacitance, SENSE's time constant at 50 Mohm and ss is about 111 us against the plan's 65 us line (82 us before the change). The residue of the 2 pF row is still about 0.15 LSB on paper.
+     - No change. The switches sit at VT for the leakage and weak-band reasons in the design notes. The plan's line is exceeded on paper, and the specification's row, which compares 50 Mohm with and without 2 pF at 1 kHz, reads 0 LSB at every corner.
+     - ``settle`` at every corner.
+   * - 18
+     - minor
+     - The fault that the NOR latch removes shows at fs, 1.98 V and 70 C, which the three sign-off corners do not include.
+     - ``make crossings`` runs comp_sweep at that crossing and eight others, outside CI. The model's level sweep measures the band of repeated decisions at every sign-off corner.
+     - ``make crossings`` (README, crossed corners); ``model``.
+   * - 19
+     - minor
+     - Device bypass keeps a transistor's currents while its voltages move less than the convergence tolerance, which is up to about 0.1 mV at the preamplifier's input.
+     - Bypass is set in the channel decks only, and the comparator's own benches run without it. Paired conversions at tt gave the same codes at 31.6 Mohm, 316 kohm and 3.16 kohm, moved the comparator input at the decisions by at most 51 uV, and took 47 to 57 s of one core against 74 to 79 s (design notes).
+     - ``model`` (transistors against the model, within 1 LSB) and ``accuracy``.
