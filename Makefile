@@ -71,7 +71,7 @@ signoff: logic extract
 
 # Run the block benches at the crossed corners, outside CI
 crossings: logic extract
-	signoff run crossings/crossings.toml -j 2 --out $(BUILD)/crossings
+	signoff run crossings/crossings.toml -j 6 --out $(BUILD)/crossings
 
 # Sweep the model over the whole range at each corner and join the tables
 SWEEP_CORNERS := tt slow fast

@@ -1,0 +1,271 @@
+# oshen-ladder datasheet
+
+oshen-ladder reads a metal-oxide gas sensor wired from its SENSE pin to ground and returns a 3-bit range flag and an 8-bit code. It covers 100 ohm to 112.5 Mohm in one conversion of 8 or 16 clocks, and from 1 kohm to 10 Mohm the resistance that you compute from the flag and code is within 8% after one gain trim at 27 C, over 1.62 to 1.98 V and 0 to 70 C. The channel is built in SKY130 from 1.8 V core devices and high-resistance poly, and its range-select logic is synthesizable SystemVerilog.
+
+Below about 15 Mohm the sensor and an on-chip poly reference form a divider from a switched top node VT, and an 8-bit SAR compares the divider against the taps of a resistor string hung from the same VT, so the supply drops out of the reading. Above that, a binary-weighted current DAC (IDAC) drives the sensor with a 10.24 Mohm string RP in parallel, and the SAR balances SENSE against the common-mode voltage VCM.
+
+| quantity | value | conditions |
+|---|---|---|
+| sensor range | 100 ohm to 112.5 Mohm | flag 7 marks a short and flag 6 an open sensor |
+| resistance error after one gain trim | within 4.66% on transistors (limit 8%) | 1 kohm to 10 Mohm, 1.62 to 1.98 V, 0 to 70 C |
+| result | 3-bit range flag and 8-bit code | |
+| conversion time | 8 or 16 clocks | 8 or 16 ms at the 1 kHz clock |
+| supply current | 16.8 uA | tt, no sensor excitation, limit 50 uA |
+| supply and temperature | 1.62 to 1.98 V, 0 to 70 C | |
+| drawn area | IDAC array 156.6 by 118.2 um, logic block 81.36 by 81.36 um | the other blocks are not drawn yet |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground, and the return of the sensor |
+| SENSE | analog | sensor to VSS, with up to 5 pF of pin capacitance |
+| VCM | analog in | 0.9 V from the hub; the channel loads it with gates only |
+| IREF | analog | the hub sinks 1.024 uA; every bias of the channel is mirrored from it |
+| CLK | in | conversion clock, 1 kHz |
+| RST_N | in | asynchronous reset, active low |
+| START | in | starts a conversion; sampled on a rising edge of CLK |
+| FLAG[2:0] | out | range flag of the last conversion |
+| CODE[7:0] | out | code of the last conversion |
+| DONE | out | high when FLAG and CODE are valid |
+
+## Operating conditions
+
+| quantity | min | typ | max |
+|---|---|---|---|
+| VDD | 1.62 V | 1.8 V | 1.98 V |
+| temperature | 0 C | 27 C | 70 C |
+| CLK frequency | | 1 kHz | 1 kHz |
+| VCM | | 0.9 V | |
+| IREF, sunk by the hub | | 1.024 uA | |
+| sensor | 100 ohm | | 112.5 Mohm |
+| capacitance across the sensor | | | 2 pF at 50 Mohm |
+
+The clock is the specification's 1 kHz. The logic itself has more than 49 us of setup slack at both of its timing corners, so a faster clock is limited by the analog settling, which has not been characterized above 1 kHz.
+
+## Running a conversion
+
+Hold RST_N low for at least one clock after power-up. Reset opens every switch of the channel, clears FLAG and CODE to 0 and takes DONE low.
+
+To convert, raise START so that a rising edge of CLK samples it high while the channel is idle. On that edge DONE falls and the coarse step begins. The logic sets a trial code on each rising edge, the divider and SENSE settle in the first half of the period, and the comparator decides on the falling edge. DONE rises 8 clocks after the START edge when the coarse code stands as the result, and 16 clocks after it when a fine step follows, so a conversion takes 8 or 16 ms. FLAG and CODE are held, and every switch on SENSE stays open, until the next START. A START that arrives during a conversion is ignored, and a reset during a conversion abandons it.
+
+| step | excitation | comparator compares | after 8 clocks |
+|---|---|---|---|
+| coarse | VT through RM (1 Mohm) into SENSE | SENSE against the RDAC tap | code 0 to 23: low step; 241 to 254: high step; 255: open, done; else done |
+| low | VT through RL (10 kohm) into SENSE | SENSE against the RDAC tap | done |
+| high | IDAC into SENSE, RP across SENSE, VT grounded | SENSE against VCM | done |
+
+## Reading the result
+
+The flag tells you which step produced the code and which formula turns it into a resistance.
+
+| flag | step | code window | nominal span |
+|---|---|---|---|
+| 7 | low | 0 | short, below about 40 ohm |
+| 0 | low | 1 to 22 | below 1 kohm |
+| 1 | low | 23 to 127 | 1 to 10 kohm |
+| 2 | low | 128 to 255 | 10 to 100 kohm |
+| 3 | coarse | 24 to 127 | 100 kohm to 1 Mohm |
+| 4 | coarse | 128 to 240 | 1 to about 15 Mohm |
+| 5 | high | any | above about 15 Mohm |
+| 6 | coarse | 255 | open sensor, above about 255 Mohm |
+
+For flags 0 to 4 the code c of a divider step satisfies c/256 <= Rs/(Rs + Rref) < (c + 1)/256, so the estimate is
+
+    Rs = G * Rref * (c + 0.5) / (255.5 - c)
+
+with Rref = RL = 10.078 kohm for flags 0, 1 and 2 and Rref = RM = 1.0011 Mohm for flags 3 and 4. For flag 5 the IDAC balances (c + 0.5) ILSB = VCM (1/Rs + 1/RP), so
+
+    1/Rs = (c + 0.5) * ILSB / VCM - 1 / (G * RP)
+
+with ILSB = 8.0 nA, VCM = 0.9 V and RP = 10.243 Mohm. Rref, RP and ILSB are the typical values of the schematic, each with its switch, and G is the gain trim below. Flag 7 reads as a short and flag 6 as an open sensor.
+
+The window edges are fixed codes, so the span of each flag moves with the poly sheet resistance. The spans at the three sign-off corners, computed from the block parameters that the model bench extracts at each corner (before the trim), are:
+
+| flag | tt | slow | fast |
+|---|---|---|---|
+| 7 | 0 to 39.5 ohm | 0 to 43.8 ohm | 0 to 35.1 ohm |
+| 0 | 39.5 ohm to 995 ohm | 43.8 ohm to 1.1 kohm | 35.1 ohm to 882 ohm |
+| 1 | 995 ohm to 10.1 kohm | 1.1 kohm to 11.2 kohm | 882 ohm to 8.94 kohm |
+| 2 | 10.1 kohm to 104 kohm | 11.2 kohm to 115 kohm | 8.94 kohm to 91.9 kohm |
+| 3 | 104 kohm to 1 Mohm | 115 kohm to 1.11 Mohm | 91.9 kohm to 888 kohm |
+| 4 | 1 Mohm to 16.1 Mohm | 1.11 Mohm to 17.8 Mohm | 888 kohm to 14.3 Mohm |
+| 5 | 16.1 Mohm to 255 Mohm | 17.8 Mohm to 282 Mohm | 14.3 Mohm to 226 Mohm |
+| 6 | 255 Mohm to open | 282 Mohm to open | 226 Mohm to open |
+
+The spans come from RM and RL of each corner's model parameters (`make sweep`, then `python3 doc/range_spans.py build/sweep`). A sensor at the edge between two flags can read either, and both give its resistance.
+
+The range-flag row of the specification holds the flag to the nominal span for sensors at 3.16 times each power of ten, which sit a factor of 1.75 or more from an edge at every corner.
+
+## Trim procedure
+
+One gain trim at 27 C serves every range, because RL, RM and RP are drawn from one 40 kohm poly unit and the high step refers only to VCM and IREF.
+
+1. Hold the part at 27 C and VDD at 1.8 V, and connect a 1.00 Mohm reference resistor from SENSE to VSS.
+2. Run one conversion. It must return flag 3 or 4; any other flag means a wiring fault.
+3. Compute the untrimmed estimate R0 = RM (c + 0.5) / (255.5 - c) from its code c, with RM = 1.0011 Mohm.
+4. Store G = 1.00 Mohm / R0.
+5. Multiply every later divider estimate by G, and use G RP in place of RP in the high-step formula.
+
+For example, the model of the typical corner (`make sweep`, run tt) reads the 1.00 Mohm resistor as code 127 in the coarse step, so R0 = 1.0011 Mohm x 127.5 / 128.5 = 0.9933 Mohm and G = 1.0067. At the slow and fast corners the same trim gives code 120 (G = 1.1233) at slow and code 137 (G = 0.8609) at fast, because RM at 27 C is 12% higher and 13% lower on those processes.
+
+The trim decides at mid-rail, where both input pairs of the comparator conduct, so it removes the poly spread but not the comparator offset that the edge ranges see. It also leaves the poly's temperature coefficient, which is why the fast corner (70 C) reads low and the slow corner (0 C) reads high.
+
+## Accuracy
+
+The resistance error is (estimate - Rs) / Rs after the trim above, with each corner trimmed on its own process at 27 C and 1.8 V. The specification's points are simulated on transistors, with the IDAC array extracted from its layout and every other block as its schematic, by the `accuracy` bench of the sign-off run:
+
+| sensor | tt | slow | fast | worst corner |
+|---|---|---|---|---|
+| 1 kohm | +2.55% (1) | +3.79% (0) | -4.02% (1) | fast |
+| 3.16 kohm | +1.52% (1) | +1.45% (1) | -3.65% (1) | fast |
+| 10 kohm | +0.67% (1) | +0.67% (1) | -2.44% (2) | fast |
+| 31.6 kohm | +1.54% (2) | +2.08% (2) | -3.06% (2) | fast |
+| 100 kohm | +0.38% (2) | +2.33% (2) | -4.66% (3) | fast |
+| 316 kohm | +0.85% (3) | +0.78% (3) | -2.34% (3) | fast |
+| 1 Mohm | 0.00% (3) | +1.58% (3) | -3.09% (4) | fast |
+| 3.16 Mohm | +0.87% (4) | +1.40% (4) | -3.70% (4) | fast |
+| 10 Mohm | -0.29% (4) | +1.64% (4) | -1.00% (4) | slow |
+| 112.5 Mohm (stretch) | +69.4% (5) | +38.5% (5) | +34.8% (5) | tt |
+
+The flag of each conversion is in parentheses. At 1 kohm, 10 kohm, 100 kohm and 1 Mohm a flag edge lies close by, so the flag differs between corners, and both flags give the resistance.
+
+The fast corner reads low throughout, because the poly body's positive temperature coefficient raises RM, RL and RP at 70 C against the trim at 27 C, so every code stands for a smaller sensor. The slow corner (0 C) reads high for the same reason.
+
+Between those points the real-number model carries the error, with its parameters taken from block simulations at each corner (see Where each figure comes from). `make sweep` converts 50 sensors a decade from 100 ohm to 112.5 Mohm at each corner with the model, after one trim of the model at 27 C and 1.8 V:
+
+| decade | tt | slow | fast | worst corner |
+|---|---|---|---|---|
+| 100 ohm to 1 kohm | +17.0% at 120 ohm | -15.3% at 132 ohm | -18.3% at 105 ohm | fast |
+| 1 to 10 kohm | +2.55% at 1 kohm | +3.79% at 1 kohm | -4.77% at 1.10 kohm | fast |
+| 10 to 100 kohm | +1.99% at 66.1 kohm | +3.13% at 91.2 kohm | -4.49% at 95.5 kohm | fast |
+| 100 kohm to 1 Mohm | +2.44% at 138 kohm | +3.65% at 115 kohm | -4.97% at 105 kohm | fast |
+| 1 to 10 Mohm | +2.05% at 5.75 Mohm | +3.10% at 7.24 Mohm | -4.36% at 6.92 Mohm | fast |
+| 10 to 100 Mohm | -25.9% at 95.5 Mohm | -31.6% at 95.5 Mohm | +109% at 72.4 Mohm | fast |
+| 100 to 112.5 Mohm | +69.4% at 112.5 Mohm | +42.1% at 110 Mohm | +51.7% at 100 Mohm | tt |
+
+From 1 kohm to 10 Mohm the model's worst error is 2.55% at tt, 3.79% at slow and 4.97% at fast, against the 8% of the `model_sweep` row, and the sign-off run gave the same three figures. The model agrees with the transistors within one code at six sensors from 100 kohm to 1 Mohm at every corner (`model`), and its sweep follows the transistor points in the plot below. Above 10 Mohm and below 1 kohm the sweep is a record, not a limit, and its failures there are listed with their cause below.
+
+![Resistance error against sensor resistance](accuracy.png)
+
+The lines are the model sweep and the markers are the transistor points. The plot is written by `doc/plot_accuracy.py` from the sign-off run's values.csv and the sweep's joined sweep.csv.
+
+Outside 1 kohm to 10 Mohm the codes are coarser. Below 1 kohm the low step has only 22 codes, so one code stands for about 5% of the sensor at 1 kohm and 40% at 100 ohm. Above 10 Mohm one coarse code stands for 5 to 7% of the sensor, and the high step resolves 8.9 nS per code, which is 14% of a 15.6 Mohm sensor and about the whole conductance of a 112.5 Mohm one. At 70 C RP has also drifted by about 2.3% from its trim at 27 C, which is another 2.3 nS, so at the fast corner the model reads sensors near 72 Mohm up to twice their value. The 112.5 Mohm point (35 to 69% on transistors) therefore misses the 10% that the specification asks for as a stretch goal.
+
+With mismatch, the sign-off run converts 1 kohm and 100 kohm at the fast corner in 6 samples, each with its own trim, and reads at most 4.66%. In every sample both points read the same codes as without mismatch, and only SENSE at the last decision moved, by up to 0.12 mV over the 6 samples.
+
+## Supply current and conversion time
+
+The supply current is averaged over one conversion of a 1 Mohm sensor, less the current that flows through the sensor, by the `supply` bench of the sign-off run:
+
+| corner | supply current | limit |
+|---|---|---|
+| tt | 16.8 uA | 50 uA |
+
+The specification sets the supply current at the typical corner, and the bench runs there alone.
+
+It holds the comparator with its bias, the IDAC's reference leg and the RDAC string, whose VT / 1 Mohm (up to 2.0 uA) flows whenever VT is on. The sensor's own excitation comes on top and depends on the step. In the coarse step VDD drives the sensor through RM, at most VDD / RM (2.0 uA at 1.98 V) with a short, and in the low step through RL, at most VDD / RL (196 uA at 1.98 V). The high step drives at most 255 ILSB = 2.0 uA. Between conversions every switch on SENSE is open and VT is grounded.
+
+A conversion takes 8 clocks when the coarse code stands, and 16 clocks when a low or high step follows (below about 100 kohm and above about 15 Mohm). At the specification's 1 kHz clock that is 8 or 16 ms, and DONE rises within the specification's 20 clocks at every corner (`function_corners`).
+
+## Comparator
+
+The comparator compares SENSE with the RDAC tap in the divider steps and with VCM in the high step. Its preamplifier has low-threshold NMOS and PMOS input pairs, so that one of them conducts from 0 V to VDD, followed by a StrongARM latch and a set-reset latch that holds the decision until the next falling clock edge.
+
+| figure | limit | value | where |
+|---|---|---|---|
+| offset sigma, inputs at mid-rail (`comp_offset`) | at most 4 mV | 0.199 mV | tt, 30 mismatch samples |
+| offset sigma, inputs at 0.1 VDD (`comp_offset_low`) | at most 0.5 mV | 0.477 mV | tt, 30 samples |
+| offset sigma, inputs at 0.9 VDD (`comp_offset_high`) | at most 0.5 mV | 0.286 mV | tt, 30 samples |
+| worst decision error over input levels 0 to VDD, no mismatch (`comp_sweep`, stretch) | at most 1 mV | 0.12 mV at fast, 0.08 mV at tt and slow | every corner |
+| half width of the band in which it repeats its last decision | | 0.05 to 0.15 mV, one or two steps of the 0.1 mV ramp | the model bench's level sweep, every corner |
+
+![Comparator decision error against input level](comparator_offset.png)
+
+The plot shows the decision error of `comp_sweep` at each input level and corner, without mismatch. It is written by `doc/plot_offset.py` from the sign-off run's comp_sweep logs. The error stays within 0.12 mV at every level and corner, a few steps of the bench's 0.04 mV input ramp, so the offset that the edge ranges see comes from mismatch (the rows above) rather than from the input level. An inverter on each StrongARM output drives the set-reset latch, so that the latch's state does not load the StrongARM and the comparator does not repeat its previous decision over a band of input.
+
+## IDAC layout
+
+The IDAC's unit array is drawn in Magic (`layout/idac.tcl`), and every channel bench simulates its extracted netlist. The bit switches, the cascode bias leg and the IREF pin are not drawn yet.
+
+![IDAC unit array](idac_layout.png)
+
+Each of the 17 by 23 places holds one mirror unit (1.2 by 6 um) with its cascode (1.5 by 1.5 um) below it. Bit 0 sits on the centre, the reference leg and bit 7 form a checkerboard in the outer rows, and the lower half is the upper half turned through 180 degrees. Dummy units fill the spare places and one ring round the array. The plot is written by `make layout-plot` from the GDS that `make layout` builds.
+
+| figure | value | source |
+|---|---|---|
+| size | 156.6 by 118.2 um (18,556 um2) | `signoff run signoff/idac.toml` |
+| devices | 766 units and 92 dummies | extracted layout |
+| DRC (KLayout and Magic) and LVS | no error, match | `signoff run signoff/idac.toml` |
+| current drop at 2 uA with its output at 1.2 V (`idac_drop`) | 0.0029% at fast (0.0026% at tt, 0.0024% at slow), against 2% | extracted layout |
+
+## Other sign-off figures
+
+These rows of the sign-off run complete the figures above. All of them are met.
+
+| row | limit | value | where |
+|---|---|---|---|
+| range flag at 3.16 times each power of ten (`range_flag`) | correct | correct at all 18 points | every corner |
+| code against the nominal range map (`function_typical`) | within 1 LSB | 0 LSB at 3.16 kohm, 316 kohm and 31.6 Mohm | tt |
+| done within 20 clocks with the code in its flag's window (`function_corners`) | yes | yes at the same three sensors | every corner |
+| 50 Mohm with 2 pF in parallel against without, 1 kHz (`settle`) | within 1 LSB | 0 LSB | every corner |
+| open sensor (`open_sensor`) | flag 6 | flag 6 | every corner |
+| error at 20 kohm and 2 Mohm, SENSE near 1.04 V (`accuracy_mid`) | at most 8% | 1.76% at 20 kohm | slow |
+| RDAC tap settling at the tap nearest 1.07 V (`rdac_settle`) | at most 50 us | 10.6 us | slow |
+| worst RDAC tap error over all taps (`rdac_inl`) | at most 0.037 LSB in every sample | 0.0075 to 0.0197 LSB | tt, 30 samples |
+| RL against RM, sigma over mean (`rl_rm_spread`) | at most 0.0005 | 0.00043 | tt, 30 samples |
+| off-switch leakage into SENSE at 10 Mohm (`rref_leak`, stretch) | at most 0.9 nA | 0.0073 nA | fast |
+
+## Range-select logic
+
+The range-select logic (`rtl/ladder_sar.sv`) runs the coarse step, picks the fine step from the coarse code and holds the result. It has its own testbench around the real-number model and a reset test, both in Icarus, and goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd.
+
+| figure | limit | value | command |
+|---|---|---|---|
+| testbench failures (`logic_bench`) | 0 | 0 over 480 cases and 5,300 checks | `make logic-bench` |
+| unknown or floating outputs after reset and through one conversion (`logic_reset`) | 0 | 0 over 884 output bits | `make logic-bench` |
+| routing, antenna and DRC violations after the flow (`flow_violations`) | 0 | 0 | `make flow` |
+| setup slack at the slow corner (`flow_setup_slow`) | at least 0 | 49,997.6 ns | `make flow` |
+| hold slack at the slow corner (`flow_hold_slow`) | at least 0 | 0.473 ns | `make flow` |
+| setup slack at the fast corner (`flow_setup_fast`) | at least 0 | 49,999.2 ns | `make flow` |
+| hold slack at the fast corner (`flow_hold_fast`) | at least 0 | 0.276 ns | `make flow` |
+
+The testbench converts sensors across every flag, at both window edges of each step, a short and an open sensor, and applies a START during a conversion and a reset during one. It takes the expected flag and code from the range map that it computes itself, not from the logic. The reset test counts every output that is unknown or floating after reset and through one conversion.
+
+The flow runs at the specification's 1 kHz clock with a 5% derate (1.05 late, 0.95 early). The slow corner is timed with the kit's ss views at 1.60 V and -40 C and 100 C, and the fast corner with the ff views at 1.95 V and the same two temperatures, and each corner keeps its worse slack. The kit has no view at 1.62 V or 1.98 V, and their 20 to 30 mV differ by less than the derate. CMP is given 100 us after the falling edge, and the channel switches must be set 50 us after the rising edge, which is why the setup slack is close to 50 us. Wire RC is the flow's nominal extraction at both corners. The routed block holds 238 cells besides taps and fill (36 flip-flops and 46 buffers that the flow added to repair timing) in 2,495 um2 of cell area, 42% of its core, on a die of 81.36 by 81.36 um. The flow's own LVS step (`make lvs`) fails as installed and is not run.
+
+![Routed range-select logic](logic_layout.png)
+
+The plot is written by `make flow-plot` from the GDS that `make flow` builds.
+
+## Where each figure comes from
+
+Every figure of this datasheet comes from one of three views. The schematic view simulates the whole channel on transistors in ngspice, with the range-select logic in Icarus, the IDAC array extracted from its layout and every other block as its schematic with estimated wire loads. The model view is `model/oshen_ladder_model.sv` run with the same logic in Icarus, with parameters that the model's bench takes from block simulations at the same corner. The layout view is a drawn and extracted block.
+
+| figure | view | command |
+|---|---|---|
+| resistance error at the specification's points, range flag, open sensor, settling at 50 Mohm with 2 pF | schematic, extracted IDAC | `signoff run signoff/oshen_ladder.toml`, or `signoff sim signoff/oshen_ladder.toml accuracy --corner fast --at rsense=100k` for one point |
+| resistance error with mismatch | schematic, extracted IDAC | the same run (`accuracy_mismatch`) |
+| supply current, conversion clocks | schematic, extracted IDAC | the same run (`supply`, `function_corners`) |
+| comparator offset and decision error | schematic | the same run (`comp_offset`, `comp_offset_low`, `comp_offset_high`, `comp_sweep`) |
+| RDAC settling and tap error, RL against RM, leakage into SENSE | schematic | the same run (`rdac_settle`, `rdac_inl`, `rl_rm_spread`, `rref_leak`) |
+| block figures at the nine crossed corners | schematic, extracted IDAC | `make crossings` (README, crossed corners) |
+| model against transistors, within one code at six sensors from 100 kohm to 1 Mohm (`model`) | model and schematic | the same run, or `signoff sim signoff/oshen_ladder.toml model --corner tt` |
+| error per decade, worst corner, trim codes of the model | model | `make sweep` |
+| worst model error from 1 kohm to 10 Mohm at each corner (`model_sweep`) | model | `signoff run signoff/oshen_ladder.toml` |
+| span of each flag at each corner | model parameters | `make sweep`, then `python3 doc/range_spans.py build/sweep` |
+| IDAC size, DRC, LVS and current drop | extracted layout | `signoff run signoff/idac.toml` |
+| logic testbench and reset test | logic with the model | `make logic-bench` |
+| logic violations, slacks, cells and area | routed layout | `make flow` |
+
+The model's parameters are RM, RL, RP and the top switch from operating points, ILSB from the IDAC at code 255, the RDAC tap errors, the leakage into SENSE, and the comparator's offset and repeat band against input level from a level sweep. Nothing is carried from one run to another. The figures quoted in this datasheet come from one sign-off run of CI on a clean clone (`.ci/run`), from one run of `make sweep` and from one run of `make flow` (which gave the same slacks as the sign-off run), all on the same sources.
+
+## Limitations
+
+The error at 112.5 Mohm is the one figure of the specification that is not met, and it is listed in signoff/pending with its figure. The other limits below are those of the design as it stands.
+
+- The error at 112.5 Mohm is 35 to 69% on transistors, against the 10% that the specification sets as a stretch goal. The high step resolves one code of conductance there, and a finer step for the top of the range is not built.
+- Only the IDAC's unit array is drawn. The other analog blocks are simulated from their schematics with estimated wire loads, and the logic is placed and routed on its own.
+- The analog settling is characterized only at the specification's 1 kHz clock.
+- The leakage into SENSE (`rref_leak`) is simulated without mismatch, because the bench reads RM's current through a replica unit whose own mismatch would read as leakage.
