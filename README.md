@@ -147,7 +147,7 @@ The two worst accuracy points sit at the fast corner and read code 25 after a tr
 
 The RDAC terms use the worst tap of the worst sample at both codes, so they are bounds rather than 3-sigma figures. The whole channel with mismatch, in the `accuracy_mismatch` row, read 4.02% and 4.66% at the two fast points in every one of 6 samples, the same codes as without mismatch.
 
-The architecture's error budget gives 0.2% to RDAC INL and 0.15% to RL against RM. The RDAC string's segments are 5.73 by 67.69 um and RL and RM are split into 64 and 100 units, which brings both terms well inside their lines (doc/design_notes.md). The comparator's low pair is now the largest mismatch term, and the worst point keeps 2.5% of margin against 8%.
+The architecture's error budget gives 0.2% to RDAC INL and 0.15% to RL against RM. The RDAC string's segments are 5.73 by 67.69 um and RL and RM are split into 64 and 100 units, which brings both terms well inside their lines (design notes, sections RDAC INL over its mismatch budget and RL to RM spread over its mismatch budget). The comparator's low pair is now the largest mismatch term, and the worst point keeps 2.5% of margin against 8%.
 
 ## Crossed corners
 
@@ -167,7 +167,7 @@ The table comes from one run of `make crossings` on the present sources (10 minu
 | ff, high poly, 1.98 V, 70 C | 9.36 us | 0.0085 nA | 0.0015% | 0.40 mV at 0 V |
 | ss, low poly, 1.62 V, 0 C | 7.64 us | -0.0013 nA | 0.0024% | 0.08 mV |
 
-Every block meets its row at every crossing. The comparator missed at fs, 1.98 V and 70 C with its earlier NAND set-reset latch, which the StrongARM outputs drove directly: with both inputs near 0 V the low-threshold PMOS pair kept only about 23 mV above the fold, and the latch's state-dependent load made the comparator repeat its last decision over more than 2 mV. With inverters between the StrongARM and a NOR set-reset latch it reads 0.04 mV there, and comp_sweep now decides at every level of ss, 1.62 V, 70 C and ff, 1.98 V, 0 C with its own 1 us step, where it gave no figure before (doc/design_notes.md).
+Every block meets its row at every crossing. The comparator missed at fs, 1.98 V and 70 C with its earlier NAND set-reset latch, which the StrongARM outputs drove directly: with both inputs near 0 V the low-threshold PMOS pair kept only about 23 mV above the fold, and the latch's state-dependent load made the comparator repeat its last decision over more than 2 mV. With inverters between the StrongARM and a NOR set-reset latch it reads 0.04 mV there, and comp_sweep now decides at every level of ss, 1.62 V, 70 C and ff, 1.98 V, 0 C with its own 1 us step, where it gave no figure before (design notes, section Comparator held its last decision at fs, 1.98 V, 70 C).
 
 The whole channel converts at fs, 1.98 V and 70 C in each step, within one code of the nominal range map:
 
@@ -188,7 +188,7 @@ The whole channel converts at fs, 1.98 V and 70 C in each step, within one code 
 | the logic through the stock flow | 159 s wall, 201 s of CPU on 2 cores | `make flow` |
 | whole CI on 8 cores | 25.7 minutes | `.ci/run` on a clean clone |
 
-The conversion time is the CPU time that the operating system counts for the ngspice process, because ngspice's own `rusage` prints only the elapsed time, which grows with the load on the machine. The conversion was timed after the comparator's NOR latch and the larger RDAC and reference strings went in, while CI ran on the other cores. Most of it is the evaluation of the channel's MOSFETs at every Newton iteration, and the channel decks let ngspice bypass the devices that have settled (doc/design_notes.md).
+The conversion time is the CPU time that the operating system counts for the ngspice process, because ngspice's own `rusage` prints only the elapsed time, which grows with the load on the machine. The conversion was timed after the comparator's NOR latch and the larger RDAC and reference strings went in, while CI ran on the other cores. Most of it is the evaluation of the channel's MOSFETs at every Newton iteration, and the channel decks let ngspice bypass the devices that have settled (design notes, section Device bypass in the channel benches).
 
 ## Layout of the repository
 
