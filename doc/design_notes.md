@@ -156,3 +156,7 @@ The `rusage` command of this ngspice 45 prints only the elapsed time, which grow
 ## rref_leak runs without mismatch
 
 rref_leak reads RM's current from the drop across RM and a replica unit beside the channel, and the replica's own mismatch draw then reads as leakage (0.85 and 0.46 nA in two fast samples, against 0.007 nA without mismatch). Its row is a stretch row and runs without samples. A deck fit for mismatch would take RM from two operating points with different sensors, as the model bench does, at the cost of the leakage's own dependence on SENSE.
+
+## Two sign-off runs differ in the last digits
+
+Two CI runs of the same circuits gave comp_offset_low 0.477 and 0.475 mV, with every other figure the same, and two runs of `make sweep` gave 100 ohm at fast as code 2 and code 3, where SENSE sits within the comparator's resolution of a tap near 0 V. A deck rerun by hand outside signoff also started its set-reset latch in the other state. The cause was not found. The figures quoted in the datasheet and the README come from the last run of each.
