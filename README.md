@@ -32,7 +32,7 @@ Every figure below comes from the sign-off run of CI on a clean clone (`signoff 
 | `accuracy`, resistance error after one gain trim, 1 kohm to 10 Mohm | at most 8% | 4.66% | fast, 100 kohm |
 | `range_flag`, flag at 3.16 times each power of ten | correct | correct at all 18 points | every corner |
 | `idac_drop`, extracted array, 2 uA at 1.2 V | below 2% | 0.0029% | fast process, 1.62 V, 0 C |
-| `comp_offset`, sigma at mid-rail, 30 samples | at most 4 mV | 0.199 mV | tt |
+| `comp_offset`, sigma at mid-rail, 30 samples | at most 4 mV | 0.203 mV | tt |
 | `settle`, 50 Mohm with 2 pF against without | within 1 LSB | 0 LSB | every corner |
 | `supply`, without sensor excitation | at most 50 uA | 16.8 uA | tt |
 | `function_typical`, code against the nominal range map | within 1 LSB | 0 LSB at 3.16 kohm, 316 kohm and 31.6 Mohm | tt |
@@ -138,7 +138,7 @@ The two worst accuracy points sit at the fast corner and read code 25 after a tr
 |---|---|---|---|---|
 | corner error, no mismatch | -4.02% | -4.66% | +3.79% | `accuracy` |
 | comparator, low pair, 3 sigma of 0.475 mV | 0.80% | 0.80% | 1.14% | `comp_offset_low` |
-| comparator at the trim, 3 sigma of 0.199 mV | 0.13% | 0.13% | 0.13% | `comp_offset` |
+| comparator at the trim, 3 sigma of 0.203 mV | 0.14% | 0.14% | 0.14% | `comp_offset` |
 | RDAC tap error at the conversion code, worst of 30 samples (0.0197 LSB) | 0.09% | 0.09% | 0.10% | `rdac_inl` |
 | RDAC tap error at the trim code, worst of 30 samples | 0.03% | 0.03% | 0.03% | `rdac_inl` |
 | RL against RM, 3 sigma of 0.043% | 0.13% | none, RL is not used | 0.13% | `rl_rm_spread` |
@@ -186,7 +186,7 @@ The whole channel converts at fs, 1.98 V and 70 C in each step, within one code 
 | the model bench at one corner (block simulations, level sweep, six conversions) | about 7 minutes of wall time | `signoff sim signoff/oshen_ladder.toml model --corner tt` |
 | `make sweep`, three corners one after another | about 10 minutes | `make sweep` |
 | the logic through the stock flow | 159 s wall, 201 s of CPU on 2 cores | `make flow` |
-| whole CI on 8 cores | 29.1 minutes (25.7 minutes in the run before, on the same circuits) | `.ci/run` on a clean clone |
+| whole CI on 8 cores | 27.2 minutes (25.7 and 29.1 minutes in the two runs before, on the same circuits) | `.ci/run` on a clean clone |
 
 The conversion time is the CPU time that the operating system counts for the ngspice process, because ngspice's own `rusage` prints only the elapsed time, which grows with the load on the machine. The conversion was timed after the comparator's NOR latch and the larger RDAC and reference strings went in, while CI ran on the other cores. Most of it is the evaluation of the channel's MOSFETs at every Newton iteration, and the channel decks let ngspice bypass the devices that have settled (design notes, section Device bypass in the channel benches).
 
