@@ -25,21 +25,21 @@ oshen-ladder is a resistive gas-sensor front end for SKY130. It reads a metal-ox
 
 ## Results
 
-Every figure below comes from the sign-off run of CI on a clean clone (`signoff run signoff/oshen_ladder.toml`), with the IDAC array extracted from its layout and every other block as its schematic. signoff reports such a row as "met on the schematic", because most of the channel is still schematic. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high poly resistance and capacitance) and fast (ff, 1.98 V, 70 C, low resistance and capacitance). The datasheet (doc/datasheet.md) gives every figure per corner, with the project's own rows, the span of each flag, the error per decade from the model and the command that made each figure.
+Every figure below comes from the last sign-off run of CI on a clean clone (`signoff run signoff/oshen_ladder.toml`). The analog rows simulate the IDAC array extracted from its layout and every other block as its schematic, and signoff reports such a row as "met on the schematic", because most of the channel is still schematic. The logic rows run the RTL with the real-number model in Icarus, and the flow rows time the routed logic. The comparator offset is given over the last three runs, because it differed between them in the last digit. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high poly resistance and capacitance) and fast (ff, 1.98 V, 70 C, low resistance and capacitance). The datasheet (doc/datasheet.md) gives every figure per corner, with the project's own rows, the span of each flag, the error per decade from the model and the command that made each figure.
 
 | row | limit | worst value | where |
 |---|---|---|---|
 | `accuracy`, resistance error after one gain trim, 1 kohm to 10 Mohm | at most 8% | 4.66% | fast, 100 kohm |
 | `range_flag`, flag at 3.16 times each power of ten | correct | correct at all 18 points | every corner |
 | `idac_drop`, extracted array, 2 uA at 1.2 V | below 2% | 0.0029% | fast process, 1.62 V, 0 C |
-| `comp_offset`, sigma at mid-rail, 30 samples | at most 4 mV | 0.203 mV | tt |
+| `comp_offset`, sigma at mid-rail, 30 samples | at most 4 mV | 0.199 to 0.203 mV over three runs | tt |
 | `settle`, 50 Mohm with 2 pF against without | within 1 LSB | 0 LSB | every corner |
 | `supply`, without sensor excitation | at most 50 uA | 16.8 uA | tt |
 | `function_typical`, code against the nominal range map | within 1 LSB | 0 LSB at 3.16 kohm, 316 kohm and 31.6 Mohm | tt |
 | `function_corners`, done within 20 clocks, code in its window | yes | yes at 3.16 kohm, 316 kohm and 31.6 Mohm | every corner |
-| `model`, model against transistors, 100 kohm to 1 Mohm | within 1 LSB | 1 LSB at tt (158 kohm), 0 LSB at slow and fast | every corner |
-| `logic_bench` and `logic_reset` | 0 failures, 0 unknowns | 0 failures, 0 unknowns | Icarus |
-| `flow_violations` and the four slacks, 5% derate | 0, at least 0 ns | 0 violations, worst hold slack 0.276 ns | slow and fast |
+| `model`, model against transistors, 100 kohm to 1 Mohm | within 1 LSB | 1 LSB at tt (158 kohm), 0 LSB at slow and fast | model and schematic, every corner |
+| `logic_bench` and `logic_reset` | 0 failures, 0 unknowns | 0 failures, 0 unknowns | RTL with the model, Icarus |
+| `flow_violations` and the four slacks, 5% derate | 0, at least 0 ns | 0 violations, worst hold slack 0.276 ns | routed logic, slow and fast |
 | `accuracy_top`, 112.5 Mohm (stretch) | at most 10% | missed, 69.4% | tt |
 
 ![Resistance error after one gain trim, model sweep and transistor points](doc/accuracy.png)

@@ -175,8 +175,8 @@ The comparator compares SENSE with the RDAC tap in the divider steps and with VC
 
 | figure | limit | value | where |
 |---|---|---|---|
-| offset sigma, inputs at mid-rail (`comp_offset`) | at most 4 mV | 0.203 mV | tt, 30 mismatch samples |
-| offset sigma, inputs at 0.1 VDD (`comp_offset_low`) | at most 0.5 mV | 0.475 mV | tt, 30 samples |
+| offset sigma, inputs at mid-rail (`comp_offset`) | at most 4 mV | 0.199 to 0.203 mV | tt, 30 mismatch samples, three runs |
+| offset sigma, inputs at 0.1 VDD (`comp_offset_low`) | at most 0.5 mV | 0.475 to 0.477 mV | tt, 30 samples, three runs |
 | offset sigma, inputs at 0.9 VDD (`comp_offset_high`) | at most 0.5 mV | 0.286 mV | tt, 30 samples |
 | worst decision error over input levels 0 to VDD, no mismatch (`comp_sweep`, stretch) | at most 1 mV | 0.12 mV at fast, 0.08 mV at tt and slow | every corner |
 | half width of the band in which it repeats its last decision | | 0.05 to 0.15 mV, one or two steps of the 0.1 mV ramp | the model bench's level sweep, every corner |

@@ -160,3 +160,7 @@ rref_leak reads RM's current from the drop across RM and a replica unit beside t
 ## Two sign-off runs differ in the last digits
 
 Three CI runs of the same circuits gave comp_offset_low 0.477, 0.475 and 0.475 mV and comp_offset 0.199, 0.199 and 0.203 mV, with every other figure the same, and two runs of `make sweep` gave 100 ohm at fast as code 2 and code 3, where SENSE sits within the comparator's resolution of a tap near 0 V. A deck rerun by hand outside signoff also started its set-reset latch in the other state. The cause was not found. The figures quoted in the datasheet and the README come from the last run of each.
+
+## Mismatch that moves no code
+
+After the RDAC string and RL and RM were resized, all 6 mismatch samples of the accuracy bench at 1 kohm and fast read the same codes, and signoff refused the row because nothing showed that the mismatch acted. The error in percent is a function of the codes alone. The accuracy bench now also prints SENSE at the last decision (`sense_last_mv`), which moved by up to 0.12 mV over the 6 samples, while the codes and the error did not.
