@@ -92,7 +92,8 @@ def operating_point_deck(corner, trim, vdd):
         "",
         "* RP and the IDAC off on SENSE",
         "RENP low enp 100",
-        "XPAR sense enp 0 rpar",
+        "RENT low ent 100",
+        "XPAR vdd vt sense enp ent 0 rpar",
         "XIDAC vdd vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 0 idac",
         "XSTEER vdd iref vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 low low low low low low low low low sense 0 idac_steer",
         "",
@@ -101,7 +102,7 @@ def operating_point_deck(corner, trim, vdd):
         "VSENSOR sensor_low 0 0",
         "",
         "* RP on with its end held at VCM",
-        "XPARON par_sense high 0 rpar",
+        "XPARON vdd low par_sense high low 0 rpar",
         "VPAR par_sense 0 0.9",
         "",
         "* IDAC at code 255 into VCM, with its own reference",
@@ -394,7 +395,7 @@ def expected_sense(rsense, parameters):
     coarse = range_map.divider_code(rsense, parameters["rm_ohm"])
     if coarse <= range_map.LOW_LIMIT:
         return vdd * rsense / (rsense + parameters["rl_ohm"])
-    if range_map.HIGH_START <= coarse < range_map.OPEN_CODE:
+    if range_map.HIGH_START <= coarse < range_map.TOP_START:
         return parameters["vcm_v"]
     return vdd * rsense / (rsense + parameters["rm_ohm"])
 

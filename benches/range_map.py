@@ -7,17 +7,20 @@ import math
 RM_OHM = 1.0011e6       # RM with its select switch
 RL_OHM = 10.078e3       # RL with its select switch
 RP_OHM = 10.243e6       # RP with its ground switch
+RPT_OHM = 10.243e6      # RP with its VT switch
 ILSB_A = 7.9999e-9      # IDAC unit, IREF / 128
 VCM_V = 0.9
 
 CODES = 256
 LOW_LIMIT = 23
 HIGH_START = 241
+TOP_START = 252
 OPEN_CODE = 255
 
-FLAG_SHORT, FLAG_OPEN, FLAG_HIGH = 7, 6, 5
+FLAG_SHORT, FLAG_TOP, FLAG_HIGH = 7, 6, 5
+FLAG_OPEN = FLAG_TOP
 LOW_FLAGS = (0, 1, 2, 7)
-COARSE_FLAGS = (3, 4, 6)
+COARSE_FLAGS = (3, 4)
 
 # Code window of each flag
 WINDOWS = {
@@ -28,7 +31,7 @@ WINDOWS = {
     3: (24, 127),
     4: (128, 240),
     5: (0, 255),
-    6: (255, 255),
+    6: (0, 255),
 }
 
 
@@ -55,25 +58,27 @@ def low_flag(code):
     return 2
 
 
-def ideal(rsense, rm=RM_OHM, rl=RL_OHM, rp=RP_OHM, ilsb=ILSB_A, vcm=VCM_V):
+def ideal(rsense, rm=RM_OHM, rl=RL_OHM, rp=RP_OHM, ilsb=ILSB_A, vcm=VCM_V, rpt=RPT_OHM):
     """Flag and code that the nominal range map gives for a sensor."""
     coarse = divider_code(rsense, rm)
     if coarse <= LOW_LIMIT:
         low = divider_code(rsense, rl)
         return low_flag(low), low
-    if coarse == OPEN_CODE:
-        return FLAG_OPEN, coarse
+    if coarse >= TOP_START:
+        return FLAG_TOP, divider_code(rsense, rpt)
     if coarse >= HIGH_START:
         return FLAG_HIGH, high_code(rsense, rp, ilsb, vcm)
     return (3 if coarse < 128 else 4), coarse
 
 
-def estimate(flag, code, gain=1.0, rm=RM_OHM, rl=RL_OHM, rp=RP_OHM, ilsb=ILSB_A, vcm=VCM_V):
+def estimate(flag, code, gain=1.0, rm=RM_OHM, rl=RL_OHM, rp=RP_OHM, ilsb=ILSB_A, vcm=VCM_V, rpt=RPT_OHM):
     """Sensor resistance that the datasheet assigns to a flag and code."""
     if flag not in WINDOWS or not 0 <= code < CODES:
         raise ValueError(f"no range for flag {flag} and code {code}")
-    if flag == FLAG_OPEN:
-        return math.inf
+    if flag == FLAG_TOP:
+        if code == OPEN_CODE:
+            return math.inf
+        return gain * rpt * (code + 0.5) / (CODES - 0.5 - code)
     if flag == FLAG_HIGH:
         conductance = (code + 0.5) * ilsb / vcm - 1.0 / (gain * rp)
         if conductance <= 0:

@@ -8,6 +8,7 @@ renr high enr 100
 rselm high selm 100
 rsell low sell 100
 renp low enp 100
+rent low ent 100
 
 * RDAC on VT at code 128
 rd7 high d7 100
@@ -23,7 +24,7 @@ cload vdac 0 2p
 
 * reference and parallel strings on SENSE
 xref vdd vt sense enr selm sell 0 rref
-xpar sense enp 0 rpar
+xpar vdd vt sense enp ent 0 rpar
 
 * IDAC switched off on SENSE, with the hub's reference current
 iref iref 0 1.024u

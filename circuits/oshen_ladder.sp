@@ -1,7 +1,7 @@
 * oshen-ladder channel
 
 .subckt oshen_ladder VDD VSS SENSE VCM IREF CLK CMP
-+ D7 D6 D5 D4 D3 D2 D1 D0 B7 B6 B5 B4 B3 B2 B1 B0 ENR ENI SELM SELL ENP SELV
++ D7 D6 D5 D4 D3 D2 D1 D0 B7 B6 B5 B4 B3 B2 B1 B0 ENR ENI SELM SELL ENP ENT SELV
 
 * Divider and its tap
 XREF VDD VT SENSE ENR SELM SELL VSS rref
@@ -10,7 +10,7 @@ XDAC VT VDAC D7 D6 D5 D4 D3 D2 D1 D0 VDD VSS rdac
 * Current excitation of the high step
 XIDAC VDD VBP VBC X7 X6 X5 X4 X3 X2 X1 X0 VSS idac
 XSTEER VDD IREF VBP VBC X7 X6 X5 X4 X3 X2 X1 X0 B7 B6 B5 B4 B3 B2 B1 B0 ENI SENSE VSS idac_steer
-XPAR SENSE ENP VSS rpar
+XPAR VDD VT SENSE ENP ENT VSS rpar
 
 * Decision
 XBIAS VBP IBIAS VDD VSS bias

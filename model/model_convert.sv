@@ -8,7 +8,7 @@ module model_convert;
     localparam int  MAX_CLOCKS = 20;
 
     real        rsense;
-    logic       clk, rst_n, start, cmp, enr, eni, selm, sell, enp, selv, done;
+    logic       clk, rst_n, start, cmp, enr, eni, selm, sell, enp, ent, selv, done;
     logic [7:0] d, b, code;
     logic [2:0] flag;
 

@@ -11,6 +11,7 @@ module oshen_ladder_model #(
     parameter real   RM_OHM       = 1.0011e6,   // RM with its select switch
     parameter real   RL_OHM       = 10.078e3,   // RL with its select switch
     parameter real   RP_OHM       = 10.243e6,   // RP with its ground switch
+    parameter real   RPT_OHM      = 10.243e6,   // RP with its VT switch
     parameter real   ILSB_A       = 7.9999e-9,
     parameter real   VCM_V        = 0.9,
     parameter real   LEAK_A       = 0.0,        // off-switch leakage into SENSE
@@ -28,6 +29,7 @@ module oshen_ladder_model #(
     input  logic       selm,
     input  logic       sell,
     input  logic       enp,
+    input  logic       ent,
     input  logic       selv,
     output logic       cmp
 );
@@ -133,7 +135,7 @@ module oshen_ladder_model #(
 
     // Divider and IDAC into SENSE
     always @* begin
-        g_ref    = (selm ? 1.0 / RM_OHM : 0.0) + (sell ? 1.0 / RL_OHM : 0.0);
+        g_ref    = (selm ? 1.0 / RM_OHM : 0.0) + (sell ? 1.0 / RL_OHM : 0.0) + (ent ? 1.0 / RPT_OHM : 0.0);
         g_ground = conductance(rsense) + (enp ? 1.0 / RP_OHM : 0.0);
         i_dac    = eni ? b * ILSB_A : 0.0;
 

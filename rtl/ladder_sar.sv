@@ -14,17 +14,19 @@ module ladder_sar (
     output logic       selm,
     output logic       sell,
     output logic       enp,
+    output logic       ent,
     output logic       selv,
     output logic [2:0] flag,
     output logic [7:0] code,
     output logic       done
 );
 
-    typedef enum logic [1:0] {
-        IDLE   = 2'd0,
-        COARSE = 2'd1,
-        LOW    = 2'd2,
-        HIGH   = 2'd3
+    typedef enum logic [2:0] {
+        IDLE   = 3'd0,
+        COARSE = 3'd1,
+        LOW    = 3'd2,
+        HIGH   = 3'd3,
+        TOP    = 3'd4
     } step_t;
 
     localparam logic [2:0] FLAG_SHORT  = 3'd7;
@@ -34,11 +36,11 @@ module ladder_sar (
     localparam logic [2:0] FLAG_MID    = 3'd3;
     localparam logic [2:0] FLAG_UPPER  = 3'd4;
     localparam logic [2:0] FLAG_HIGH   = 3'd5;
-    localparam logic [2:0] FLAG_OPEN   = 3'd6;
+    localparam logic [2:0] FLAG_TOP    = 3'd6;
 
     localparam logic [7:0] LOW_LIMIT   = 8'd23;
     localparam logic [7:0] HIGH_START  = 8'd241;
-    localparam logic [7:0] OPEN_CODE   = 8'd255;
+    localparam logic [7:0] TOP_START   = 8'd252;
 
     step_t      step;
     logic [7:0] trial;
@@ -91,8 +93,13 @@ module ladder_sar (
                         bit_mask <= 8'h80;
                         selm     <= 1'b0;
                         sell     <= 1'b1;
-                    end else if (result == OPEN_CODE) begin
-                        finish(FLAG_OPEN, result);
+                    end else if (result >= TOP_START) begin
+                        // Swap RM for RP from VT and search again
+                        step     <= TOP;
+                        trial    <= 8'h80;
+                        bit_mask <= 8'h80;
+                        selm     <= 1'b0;
+                        ent      <= 1'b1;
                     end else if (result >= HIGH_START) begin
                         // Ground VT before the IDAC drives SENSE
                         step     <= HIGH;
@@ -109,6 +116,7 @@ module ladder_sar (
                 end
 
                 LOW:     finish(low_flag(result), result);
+                TOP:     finish(FLAG_TOP, result);
                 default: finish(FLAG_HIGH, result);
             endcase
         end
@@ -124,6 +132,7 @@ module ladder_sar (
         selm     <= 1'b0;
         sell     <= 1'b0;
         enp      <= 1'b0;
+        ent      <= 1'b0;
         selv     <= 1'b0;
     endtask
 

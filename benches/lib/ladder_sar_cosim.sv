@@ -4,13 +4,13 @@
 
 module ladder_sar_cosim (
     input  logic [3:0]  in_vec,
-    output logic [21:0] control_vec,
+    output logic [22:0] control_vec,
     output logic [11:0] result_vec
 );
 
     logic [7:0] d, b, code;
     logic [2:0] flag;
-    logic       enr, eni, selm, sell, enp, selv, done;
+    logic       enr, eni, selm, sell, enp, ent, selv, done;
 
     // ngspice lists the first port of a vector as its most significant bit
     ladder_sar logic_core (
@@ -25,6 +25,7 @@ module ladder_sar_cosim (
         .selm  (selm),
         .sell  (sell),
         .enp   (enp),
+        .ent   (ent),
         .selv  (selv),
         .flag  (flag),
         .code  (code),
@@ -32,7 +33,7 @@ module ladder_sar_cosim (
     );
 
     // d_cosim hangs on an Icarus port wider than 32 bits, so the outputs take two vectors
-    assign control_vec = {d, b, enr, eni, selm, sell, enp, selv};
+    assign control_vec = {d, b, enr, eni, selm, sell, enp, ent, selv};
     assign result_vec  = {flag, code, done};
 
 endmodule

@@ -11,7 +11,7 @@ C1 OUT VSS 10f ; wire estimate
 
 * Range-select logic in Icarus with its bridges and output drivers
 .subckt sar_logic CLK RST_N START CMP
-+ D7 D6 D5 D4 D3 D2 D1 D0 B7 B6 B5 B4 B3 B2 B1 B0 ENR ENI SELM SELL ENP SELV
++ D7 D6 D5 D4 D3 D2 D1 D0 B7 B6 B5 B4 B3 B2 B1 B0 ENR ENI SELM SELL ENP ENT SELV
 + FLAG2 FLAG1 FLAG0 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE VDD VSS
 
 * Sample the inputs at half the supply
@@ -19,12 +19,12 @@ AIN [RST_N START CMP CLK] [drst dstart dcmp dclk] logic_in
 .model logic_in adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd})
 
 ALOGIC [drst dstart dcmp dclk]
-+ [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db7 db6 db5 db4 db3 db2 db1 db0 denr deni dselm dsell denp dselv
++ [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db7 db6 db5 db4 db3 db2 db1 db0 denr deni dselm dsell denp dent dselv
 +  dflag2 dflag1 dflag0 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone] ladder_sar_model
 
 * Drive the cells' inputs through buffers with 1 ns edges
-AOUT [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db7 db6 db5 db4 db3 db2 db1 db0 denr deni dselm dsell denp dselv]
-+ [pd7 pd6 pd5 pd4 pd3 pd2 pd1 pd0 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 penr peni pselm psell penp pselv] logic_out
+AOUT [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db7 db6 db5 db4 db3 db2 db1 db0 denr deni dselm dsell denp dent dselv]
++ [pd7 pd6 pd5 pd4 pd3 pd2 pd1 pd0 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 penr peni pselm psell penp pent pselv] logic_out
 .model logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
 XBD7 pd7 D7 VDD VSS logic_buffer
 XBD6 pd6 D6 VDD VSS logic_buffer
@@ -47,6 +47,7 @@ XBENI peni ENI VDD VSS logic_buffer
 XBSELM pselm SELM VDD VSS logic_buffer
 XBSELL psell SELL VDD VSS logic_buffer
 XBENP penp ENP VDD VSS logic_buffer
+XBENT pent ENT VDD VSS logic_buffer
 XBSELV pselv SELV VDD VSS logic_buffer
 
 * Bring the result out for measurement

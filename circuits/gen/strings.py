@@ -88,21 +88,30 @@ def rdac():
 
 
 def rpar():
-    lines = ["* Parallel resistor string", STAMP, "", ".subckt rpar SENSE ENP VSS", ""]
-    lines.append("* string, tap256 at the switch")
+    lines = ["* Parallel resistor string", STAMP, "", ".subckt rpar VDD VT SENSE ENP ENT VSS", ""]
+    lines.append("* string, tap256 at the switches")
     for c in range(1, 257):
         start = "SENSE" if c == 1 else f"tap{c - 1}"
         comment = "40 kohm unit of RM and RL, 0.69 um wide for matching" if c == 1 else None
         lines.append(res(f"Runit{c}", start, f"tap{c}", UNIT_L, comment))
     lines += [
         "",
-        "* ground switch",
+        "* ground switch, high step",
         mos("Men", "tap256", "ENP", "VSS", "VSS", "nfet_01v8", 1, 0.5,
             "kilohms against 10 Mohm; long channel keeps its leakage off SENSE"),
+        "",
+        "* VT switch, top step",
+        "* Off in every other step with VT on one side, so its leakage runs through RP into SENSE.",
+        mos("Mentn", "ent_b", "ENT", "VSS", "VSS", "nfet_01v8", 0.5, 0.15, "drives one gate"),
+        mos("Mentp", "ent_b", "ENT", "VDD", "VDD", "pfet_01v8", 1, 0.15),
+        mos("Mtop", "tap256", "ent_b", "VT", "VDD", "pfet_01v8_hvt", 1, 1,
+            "a few kohm on against 10 Mohm; high threshold and 1 um for picoamps off at ff, 70 C"),
         "",
         "* wire estimates",
         "Cwsense SENSE VSS 30f",
         "Cwenp ENP VSS 10f",
+        "Cwent ENT VSS 10f",
+        "Cwvt VT VSS 20f",
         "",
         ".ends rpar",
     ]
