@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUTPUT_BITS = 34
+OUTPUT_BITS = 35
 
 
 class LogicError(Exception):

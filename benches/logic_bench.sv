@@ -14,20 +14,22 @@ module logic_bench;
 
     localparam int LOW_LIMIT  = 23;
     localparam int HIGH_START = 241;
+    localparam int TOP_START  = 252;
     localparam int OPEN_CODE  = 255;
     localparam int FLAG_SHORT = 7;
     localparam int FLAG_HIGH  = 5;
-    localparam int FLAG_OPEN  = 6;
+    localparam int FLAG_TOP   = 6;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
     real        rsense = OPEN_OHM;
+    real        top_sensor = -1.0;   // sensor from the first top-step clock on, where not negative
     logic       cmp;
     logic [7:0] d, b, code;
-    logic       enr, eni, selm, sell, enp, selv, done;
+    logic       enr, eni, selm, sell, enp, ent, selv, done;
     logic [2:0] flag;
-    logic [5:0] switches;
+    logic [6:0] switches;
 
     int clocks = 0;
     int cases = 0;
@@ -40,7 +42,7 @@ module logic_bench;
     // Every port meets the signal of its own name
     oshen_ladder_model channel (.*);
 
-    assign switches = {enr, eni, selm, sell, enp, selv};
+    assign switches = {enr, eni, selm, sell, enp, ent, selv};
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -79,9 +81,9 @@ module logic_bench;
         if (coarse <= LOW_LIMIT) begin
             expected_code = divider_code(value, channel.RL_OHM);
             expected_flag = low_flag(expected_code);
-        end else if (coarse == OPEN_CODE) begin
-            expected_code = coarse;
-            expected_flag = FLAG_OPEN;
+        end else if (coarse >= TOP_START) begin
+            expected_code = divider_code(value, channel.RPT_OHM);
+            expected_flag = FLAG_TOP;
         end else if (coarse >= HIGH_START) begin
             expected_code = high_code(value);
             expected_flag = FLAG_HIGH;
@@ -118,7 +120,7 @@ module logic_bench;
 
     // Check that the logic sits idle with every switch open
     task automatic check_idle(input string label, input string when);
-        check(label, {"switches open ", when}, switches === 6'd0, "000000", $sformatf("%b", switches));
+        check(label, {"switches open ", when}, switches === 7'd0, "0000000", $sformatf("%b", switches));
         check(label, {"DONE low ", when}, done === 1'b0, "0", $sformatf("%b", done));
     endtask
 
@@ -126,15 +128,21 @@ module logic_bench;
     task automatic convert(input string label, input real value, input int restart_clock,
                            output int done_clock);
         int   expected_flag, expected_code;
-        bit   expect_low, expect_high;
+        bit   expect_low, expect_high, expect_top;
         bit   coarse_seen = 0, low_seen = 0, high_seen = 0, enr_in_high = 0, reference_in_high = 0, both_references = 0;
+        bit   top_seen = 0, vt_off_in_top = 0, others_in_top = 0, both_far_ends = 0;
         bit   released = 1, held = 1;
         logic [2:0] done_flag;
         logic [7:0] done_code;
         string steps_expected, steps_seen;
 
         ideal(value, expected_flag, expected_code);
+        if (top_sensor >= 0.0) begin
+            expected_flag = FLAG_TOP;
+            expected_code = divider_code(top_sensor, channel.RPT_OHM);
+        end
         expect_high = (expected_flag == FLAG_HIGH);
+        expect_top  = (expected_flag == FLAG_TOP);
         expect_low  = (expected_flag == FLAG_SHORT) || (expected_flag <= 2);
         rsense = value;
         cases++;
@@ -160,6 +168,17 @@ module logic_bench;
                 if (selm || sell)
                     reference_in_high = 1;
             end
+            if (ent) begin
+                if (!top_seen && top_sensor >= 0.0)
+                    rsense = top_sensor;
+                top_seen = 1;
+                if (!enr)
+                    vt_off_in_top = 1;
+                if (selm || sell || eni || selv)
+                    others_in_top = 1;
+            end
+            if (enp && ent)
+                both_far_ends = 1;
             if (sell)
                 low_seen = 1;
             if (selm && sell)
@@ -174,25 +193,29 @@ module logic_bench;
               (done_clock > 0) ? $sformatf("%0d", done_clock) : $sformatf("none in %0d", WAIT_CLOCKS));
         check(label, "flag", flag === expected_flag, $sformatf("%0d", expected_flag), $sformatf("%0d", flag));
         check(label, "code", code === expected_code, $sformatf("%0d", expected_code), $sformatf("%0d", code));
-        steps_expected = {"coarse", expect_low ? " and low" : "", expect_high ? " and high" : ""};
-        steps_seen = {coarse_seen ? "coarse" : "no coarse", low_seen ? " and low" : "", high_seen ? " and high" : ""};
+        steps_expected = {"coarse", expect_low ? " and low" : "", expect_high ? " and high" : "", expect_top ? " and top" : ""};
+        steps_seen = {coarse_seen ? "coarse" : "no coarse", low_seen ? " and low" : "", high_seen ? " and high" : "",
+                      top_seen ? " and top" : ""};
         check(label, "steps", steps_seen == steps_expected, steps_expected, steps_seen);
         check(label, "ENR low in the high step", !enr_in_high, "low", "high");
         check(label, "SELM and SELL low in the high step", !reference_in_high, "low", "high");
         check(label, "SELM and SELL never together", !both_references, "one at a time", "both high");
-        check(label, "switches open at DONE", switches === 6'd0, "000000", $sformatf("%b", switches));
+        check(label, "ENR high through the top step", !vt_off_in_top, "high", "low");
+        check(label, "only ENR and ENT in the top step", !others_in_top, "low", "high");
+        check(label, "ENP and ENT never together", !both_far_ends, "one at a time", "both high");
+        check(label, "switches open at DONE", switches === 7'd0, "0000000", $sformatf("%b", switches));
 
         // Result held and switches open until the next START
         done_flag = flag;
         done_code = code;
         repeat (HOLD_CLOCKS) begin
             next_clock();
-            if (switches !== 6'd0)
+            if (switches !== 7'd0)
                 released = 0;
             if (flag !== done_flag || code !== done_code || done !== 1'b1)
                 held = 0;
         end
-        check(label, "switches open after DONE", released, "000000", $sformatf("%b", switches));
+        check(label, "switches open after DONE", released, "0000000", $sformatf("%b", switches));
         check(label, "flag, code and DONE held", held,
               $sformatf("%0d %0d 1", done_flag, done_code), $sformatf("%0d %0d %b", flag, code, done));
 
@@ -259,6 +282,21 @@ module logic_bench;
         for (int value_code = LOW_LIMIT; value_code <= OPEN_CODE; value_code++)
             convert($sformatf("coarse %0d", value_code), divider_sensor(value_code, channel.RM_OHM), 0, done_clock);
 
+        // Both sides of the hand-over from the high to the top step
+        value = channel.RM_OHM * TOP_START / (256.0 - TOP_START);
+        convert("coarse 251 at the top edge", value * 0.999, 0, done_clock);
+        convert("coarse 252 at the top edge", value * 1.001, 0, done_clock);
+
+        // Every top-step code from the hand-over up
+        // Top code 224 sits just below coarse code 252 at the nominal values.
+        for (int value_code = 220; value_code <= OPEN_CODE; value_code++)
+            convert($sformatf("top %0d", value_code), divider_sensor(value_code, channel.RPT_OHM), 0, done_clock);
+
+        // Top code 0, with a sensor that falls once the top step has begun
+        top_sensor = 100.0;
+        convert("top 0", OPEN_OHM, 0, done_clock);
+        top_sensor = -1.0;
+
         // Every high-step code that a sensor can reach
         // Codes 11 to 17 cover coarse codes 241 to 254 at the nominal values.
         for (int value_code = 11; value_code <= 17; value_code++)
@@ -274,9 +312,16 @@ module logic_bench;
         check("START in the high step", "DONE clock unchanged", done_clock == plain_clock,
               $sformatf("%0d", plain_clock), $sformatf("%0d", done_clock));
 
+        value = divider_sensor(240, channel.RPT_OHM);
+        convert("START top reference", value, 0, plain_clock);
+        convert("START in the top step", value, 12, done_clock);
+        check("START in the top step", "DONE clock unchanged", done_clock == plain_clock,
+              $sformatf("%0d", plain_clock), $sformatf("%0d", done_clock));
+
         // Reset during a conversion
         reset_during("reset in the coarse step", divider_sensor(60, channel.RL_OHM), 4);
         reset_during("reset in the high step", high_sensor(14), 11);
+        reset_during("reset in the top step", divider_sensor(240, channel.RPT_OHM), 11);
 
         $display("summary: %0d cases, %0d checks, %0d failures, %0d clocks", cases, checks, failures, clocks);
         $finish(0);

@@ -19,7 +19,7 @@ module logic_reset;
     logic       start = 1'b0;
     logic       cmp = 1'b0;
     logic [7:0] d, b, code;
-    logic       enr, eni, selm, sell, enp, selv, done;
+    logic       enr, eni, selm, sell, enp, ent, selv, done;
     logic [2:0] flag;
 
     int samples = 0;
@@ -71,6 +71,7 @@ module logic_reset;
         report("selm", {7'd0, selm}, 1, seen);
         report("sell", {7'd0, sell}, 1, seen);
         report("enp", {7'd0, enp}, 1, seen);
+        report("ent", {7'd0, ent}, 1, seen);
         report("selv", {7'd0, selv}, 1, seen);
         report("flag", {5'd0, flag}, 3, seen);
         report("code", code, 8, seen);

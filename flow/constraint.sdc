@@ -12,7 +12,7 @@ set_timing_derate -early 0.95
 
 # Drivers and loads
 set hub_inputs [get_ports {start rst_n}]
-set switch_outputs [get_ports {d[*] b[*] enr eni selm sell enp selv}]
+set switch_outputs [get_ports {d[*] b[*] enr eni selm sell enp ent selv}]
 set hub_outputs [get_ports {flag[*] code[*] done}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $hub_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports cmp]

@@ -95,7 +95,7 @@ class ParseReset(unittest.TestCase):
             logic.parse_reset(text)
 
     def test_short_sample_fails(self):
-        text = case_text("logic_reset_pass.log").replace("102 bits", "99 bits")
+        text = case_text("logic_reset_pass.log").replace("105 bits", "102 bits")
         with self.assertRaises(logic.LogicError):
             logic.parse_reset(text)
 
