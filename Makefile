@@ -5,7 +5,7 @@ RSENSE ?= 316k
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all netlists logic logic-bench test convert signoff pending lock clean layout extract layout-plot crossings sweep flow flow-plot
+.PHONY: all netlists logic logic-bench test convert signoff pending lock clean layout extract layout-plot crossings sweep flow flow-plot slow-clock
 
 all: logic test
 
@@ -85,6 +85,10 @@ sweep: extract
 	    || echo "model_sweep at $$corner failed or missed its row, see $(BUILD)/sweep/$$corner"; \
 	done
 	python3 benches/sweep_table.py $(BUILD)/sweep $(SWEEP_CORNERS)
+
+# Convert two high sensors at slow against a four times slower clock, outside CI
+slow-clock: logic extract
+	signoff sim $(CONFIG) slow_clock --corner slow --at rsense=31.6Meg,112.5Meg --out $(BUILD)/slow_clock -j 2
 
 pending:
 	@cat signoff/pending

@@ -21,6 +21,9 @@ OPEN_OHM = 1.0e12
 SETTLE_OHM = 50.0e6
 SETTLE_FARAD = 2e-12
 SUPPLY_OHM = 1.0e6
+GIGA_OHM = 1.0e9
+SLOW_CLOCK_FACTOR = 4
+CMP_BAND = (0.2, 0.8)
 RESULT_BITS = ["flag2", "flag1", "flag0"] + [f"code{i}" for i in range(7, -1, -1)]
 # Log lines that void a run even when ngspice exits cleanly
 FATAL_MARKERS = (
@@ -82,6 +85,68 @@ def error_percent(estimate, rsense):
     return 100.0 * (estimate / rsense - 1.0)
 
 
+def read_edges(path):
+    """Time, CLK and CMP rows that a deck wrote with wrdata."""
+    if not os.path.exists(path):
+        raise BenchError(f"the deck wrote no {path}")
+    rows = []
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != ["time", "v(clk)", "v(cmp)"]:
+            raise BenchError(f"unexpected columns {header} in {path}")
+        for number, line in enumerate(handle, 2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                row = tuple(float(field) for field in fields)
+            except ValueError:
+                raise BenchError(f"cannot read line {number} of {path}") from None
+            if len(row) != 3 or not all(math.isfinite(value) for value in row):
+                raise BenchError(f"cannot read line {number} of {path}")
+            rows.append(row)
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds fewer than two time points")
+    return rows
+
+
+def cmp_at_rising_edges(rows, vdd):
+    """CMP where CLK rises through VDD/2, interpolated between time points."""
+    threshold = 0.5 * vdd
+    samples = []
+    for (time0, clk0, cmp0), (time1, clk1, cmp1) in zip(rows, rows[1:]):
+        if clk0 < threshold <= clk1:
+            fraction = (threshold - clk0) / (clk1 - clk0)
+            samples.append((time0 + fraction * (time1 - time0), cmp0 + fraction * (cmp1 - cmp0)))
+    return samples
+
+
+def undecided(samples, vdd, band=CMP_BAND):
+    """Edges at which CMP sat inside the band, nearest mid-rail first."""
+    low, high = band[0] * vdd, band[1] * vdd
+    inside = [(time, level) for time, level in samples if low < level < high]
+    return sorted(inside, key=lambda sample: abs(sample[1] - 0.5 * vdd))
+
+
+def check_edges(path, vdd):
+    """Fail a run whose comparator output was undecided at a rising clock edge.
+
+    The logic samples CMP through one threshold at VDD/2, so an undecided
+    level would still read as a clean bit.
+    """
+    samples = cmp_at_rising_edges(read_edges(path), vdd)
+    if not samples:
+        raise BenchError(f"no rising clock edge in {path}")
+    bad = undecided(samples, vdd)
+    if bad:
+        time, level = bad[0]
+        raise BenchError(f"CMP was undecided at {len(bad)} of {len(samples)} rising clock edges, "
+                         f"worst {level:.3f} V at {time * 1e3:.4f} ms")
+    nearest = max(min(level, vdd - level) for _, level in samples)
+    print(f"CMP decided at all {len(samples)} rising clock edges, at most {nearest * 1e3:.1f} mV from a rail",
+          flush=True)
+
+
 def supply_current(source_current, sense_current):
     """Supply current less the sensor's excitation.
 
@@ -120,7 +185,7 @@ def build_logic(folder):
 
 
 def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra="",
-                    temp=None, vdd=None, csense_switch=None):
+                    temp=None, vdd=None, csense_switch=None, period=PERIOD, *, edges):
     """A transient of the whole channel with the logic in the loop."""
     vdd_value = corner.vdd if vdd is None else vdd
     lines = [
@@ -141,7 +206,7 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
         "* Supply, clock, common mode and reference current through real impedances",
         "VSUP vdd_source 0 {vdd}",
         "RSUP vdd_source vdd 0.5",
-        f"VCLK clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE} 10n 10n {PERIOD / 2 - 10e-9} {PERIOD})",
+        f"VCLK clk_source 0 pulse(0 {{vdd}} {period / 2:.6g} 10n 10n {period / 2 - 10e-9:.6g} {period:.6g})",
         "RCLK clk_source clk 1k",
         "VVCM vcm_source 0 0.9",
         "RVCM vcm_source vcm 1k",
@@ -154,7 +219,7 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
     ]
     pwl = ["0 0"]
     for edge in starts:
-        rise, fall = edge - 0.3 * PERIOD, edge + 0.3 * PERIOD
+        rise, fall = edge - 0.3 * period, edge + 0.3 * period
         pwl += [f"{rise:.6g} 0", f"{rise + 10e-9:.6g} {{vdd}}", f"{fall:.6g} {{vdd}}", f"{fall + 10e-9:.6g} 0"]
     lines += [
         f"VSTART start_source 0 pwl({' '.join(pwl)})",
@@ -183,6 +248,11 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
         "+ enr eni selm sell enp ent selv flag2 flag1 flag0 code7 code6 code5 code4 code3 code2 code1 code0",
         "+ done vdd 0 sar_logic",
         "",
+        "* Start the comparator's latches in one consistent state. With equal inputs at the",
+        "* operating point the StrongARM latch sits balanced, and without noise it stays so",
+        "* until the first reset, holding the set-reset latch's inputs at mid-rail.",
+        f".ic v(xchan.xcmp.la)={vdd_value:.4g} v(xchan.xcmp.lb)=0 v(xchan.xcmp.q)=0 v(xchan.xcmp.qb)={vdd_value:.4g}",
+        "",
         "* KLU halves the solve time of this matrix against the default sparse solver.",
         "* XSPICE cuts trtol to 1 whenever a code model is present, which doubles the",
         "* time points; the logic's bridges need no such accuracy, so the default 7 stands.",
@@ -193,12 +263,13 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
         f".tran 1u {tstop:.6g} 0 {MAX_STEP}",
         ".control",
         "set num_threads=1",
-        "save v(clk) v(done) v(sense) v(flag2) v(flag1) v(flag0) v(code7) v(code6) v(code5) v(code4)"
+        "save v(clk) v(cmp) v(done) v(sense) v(flag2) v(flag1) v(flag0) v(code7) v(code6) v(code5) v(code4)"
         " v(code3) v(code2) v(code1) v(code0) i(vsup) i(vsense)",
     ]
     if stop_on_done:
         lines.append(f"stop when v(done) > {0.8 * vdd_value:.4g}")
-    lines += ["run", extra, ".endc", ".end", ""]
+    lines += ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {edges} v(clk) v(cmp)",
+              extra, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -212,9 +283,12 @@ def sample_lines(at, suffix=""):
     return lines
 
 
-def run_deck(folder, name, deck):
+def run_deck(folder, name, deck, edges_vdd=None):
     """Run one ngspice deck in the corner's folder and return its figures."""
     path = os.path.join(folder, name + ".sp")
+    edges = os.path.join(folder, name + "_edges.data")
+    if os.path.exists(edges):
+        os.remove(edges)
     with open(path, "w") as handle:
         handle.write(deck)
     log = os.path.join(folder, name + ".log")
@@ -234,14 +308,16 @@ def run_deck(folder, name, deck):
     for marker in FATAL_MARKERS:
         if marker in text:
             raise BenchError(f"ngspice reported '{marker}' on {name}; see {log}")
+    if edges_vdd is not None:
+        check_edges(edges, edges_vdd)
     return parse_figures(text)
 
 
-def convert(corner, logic, rsense, name, temp=None, vdd=None):
+def convert(corner, logic, rsense, name, temp=None, vdd=None, period=PERIOD):
     """One whole conversion; returns flag, code, clocks to done and SENSE at the last decision."""
     vdd_value = corner.vdd if vdd is None else vdd
-    start = FIRST_EDGE
-    tstop = start + MAX_CLOCKS * PERIOD + 0.2 * PERIOD
+    start = period / 2
+    tstop = start + MAX_CLOCKS * period + 0.2 * period
     extra = "\n".join([
         f"let vdd_level = {vdd_value:.4g}",
         "let last = length(time) - 1",
@@ -250,14 +326,15 @@ def convert(corner, logic, rsense, name, temp=None, vdd=None):
         f"meas tran bench_sense_last find v(sense) when v(clk)={0.5 * vdd_value:.4g} fall=LAST",
         "print bench_sense_last",
     ] + [f"let bench_{bit} = v({bit})[last] / vdd_level\nprint bench_{bit}" for bit in RESULT_BITS + ["done"]])
-    deck = conversion_deck(corner, logic, rsense, [start], tstop, True, extra, temp, vdd)
-    figures = run_deck(corner.folder, name, deck)
+    deck = conversion_deck(corner, logic, rsense, [start], tstop, True, extra, temp, vdd,
+                           period=period, edges=name + "_edges.data")
+    figures = run_deck(corner.folder, name, deck, vdd_value)
     flag, code = decode(figures)
     if "sense_last" not in figures:
         raise BenchError(f"the conversion {name} printed no SENSE at its last decision")
     if figures.get("done", 0) < 0.5:
         return flag, code, math.inf, figures["sense_last"]
-    clocks = (figures["tend"] - start) / PERIOD
+    clocks = (figures["tend"] - start) / period
     return flag, code, clocks, figures["sense_last"]
 
 
@@ -320,6 +397,186 @@ def mode_open(corner, logic):
     print_clocks(clocks)
 
 
+def mode_gigaohm(corner, logic):
+    flag, code, clocks, _ = convert(corner, logic, GIGA_OHM, "convert")
+    print(f"flag = {flag}")
+    print(f"code = {code}")
+    print_clocks(clocks)
+    print(f"below_open = {int(flag == range_map.FLAG_TOP and code < range_map.OPEN_CODE)}")
+
+
+def sar_trials(code):
+    """Trial codes of an 8-bit search that ends at code, and whether each is kept."""
+    trials, result = [], 0
+    for bit in range(7, -1, -1):
+        trial = result | (1 << bit)
+        keep = trial <= code
+        trials.append((trial, keep))
+        if keep:
+            result = trial
+    return trials
+
+
+def control_sources(levels, period):
+    """Control pins driven through the logic's own output buffers.
+
+    levels maps a pin to its level before the first rising edge and a list
+    of (clock, level) changes, clock 0 being the first rising edge; a change
+    follows its edge by 10 ns, as the logic's does.
+    """
+    volts = ("0", "{vdd}")
+    lines = []
+    for pin, (first, changes) in levels.items():
+        points = [f"0 {volts[first]}"]
+        level = first
+        for clock, value in changes:
+            if value == level:
+                continue
+            time = (clock + 0.5) * period + 10e-9
+            points += [f"{time:.9g} {volts[level]}", f"{time + 1e-9:.9g} {volts[value]}"]
+            level = value
+        lines.append(f"V{pin} drive_{pin} 0 pwl({' '.join(points)})")
+        lines.append(f"XB{pin} drive_{pin} {pin} vdd 0 logic_buffer")
+    return lines
+
+
+def top_step_deck(corner, rsense, levels, analysis, extra):
+    """The channel with its control pins driven by sources instead of the logic."""
+    lines = [
+        "* oshen-ladder top step",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {os.path.join(ROOT, 'circuits', 'oshen_ladder.sp')}",
+        f".include {os.path.join(ROOT, 'benches', 'lib', 'logic_io.sp')}",
+        "",
+        "* Supply, common mode and reference current through real impedances",
+        "VSUP vdd_source 0 {vdd}",
+        "RSUP vdd_source vdd 0.5",
+        "VVCM vcm_source 0 0.9",
+        "RVCM vcm_source vcm 1k",
+        "IREF iref 0 1.024u",
+        "RIREF iref 0 1G",
+        "",
+        "* Sensor with the pin capacitance",
+        f"RSENSOR sense 0 {rsense:.6g}",
+        "CPIN sense 0 5p",
+        "",
+        "* Control pins",
+    ] + control_sources(levels, PERIOD) + [
+        "",
+        "* Channel",
+        "XCHAN vdd 0 sense vcm iref clk cmp d7 d6 d5 d4 d3 d2 d1 d0 b7 b6 b5 b4 b3 b2 b1 b0",
+        "+ enr eni selm sell enp ent selv oshen_ladder",
+        "",
+        "* Start the comparator's latches in one consistent state",
+        f".ic v(xchan.xcmp.la)={corner.vdd:.4g} v(xchan.xcmp.lb)=0 v(xchan.xcmp.q)=0 v(xchan.xcmp.qb)={corner.vdd:.4g}",
+        "",
+        ".options klu method=gear bypass=1",
+    ] + analysis + [".control", "set num_threads=1", extra, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def code_levels(code):
+    """Levels of D7 to D0 for one code."""
+    return {f"d{bit}": (code >> bit) & 1 for bit in range(8)}
+
+
+def mode_top_settle(corner, logic):
+    """SENSE at each decision of the top step against its settled value.
+
+    The bench starts from the operating point of the coarse step's last trial
+    and runs only the eight clocks of the top step, with the trial codes that
+    the settled value gives. The settled value is SENSE at the operating point
+    of the top step's switch state, where no clock edge kicks it.
+    """
+    rsense = corner.rsense
+    coarse = range_map.divider_code(rsense, range_map.RM_OHM)
+    if coarse < range_map.TOP_START:
+        raise BenchError(f"{rsense:.4g} ohm gives coarse code {coarse}, below the top step")
+    fixed = {f"b{bit}": (0, []) for bit in range(8)}
+    fixed.update({"enr": (1, []), "eni": (0, []), "sell": (0, []), "enp": (0, []), "selv": (0, [])})
+
+    # Settle SENSE in the top step's switch state, with the clock held high
+    levels = dict(fixed)
+    levels.update({"selm": (0, []), "ent": (1, [])})
+    levels.update({pin: (level, []) for pin, level in code_levels(128).items()})
+    extra = "\n".join([
+        "op",
+        "let bench_settled_sense = v(sense)",
+        "let bench_settled_vt = v(xchan.vt)",
+        "print bench_settled_sense",
+        "print bench_settled_vt",
+    ])
+    deck = top_step_deck(corner, rsense, levels, ["VCLK clk_source 0 {vdd}", "RCLK clk_source clk 1k"], extra)
+    figures = run_deck(corner.folder, "top_settled", deck)
+    for key in ("settled_sense", "settled_vt"):
+        if key not in figures:
+            raise BenchError(f"the settled deck printed no {key}")
+    settled = figures["settled_sense"]
+    code = min(range_map.CODES - 1, int(range_map.CODES * settled / figures["settled_vt"]))
+    trials = sar_trials(code)
+    print(f"settled SENSE {settled:.6f} V, VT {figures['settled_vt']:.6f} V, top-step code {code}", flush=True)
+
+    # Run the eight clocks from the coarse step's last trial
+    last_coarse = coarse | 1
+    levels = dict(fixed)
+    levels.update({"selm": (1, [(0, 0)]), "ent": (0, [(0, 1)])})
+    for bit in range(8):
+        changes = [(clock, (trial >> bit) & 1) for clock, (trial, _) in enumerate(trials)]
+        levels[f"d{bit}"] = ((last_coarse >> bit) & 1, changes)
+    tstop = 8.45 * PERIOD
+    half = 0.5 * corner.vdd
+    lines = ["save v(clk) v(cmp) v(sense)", "run", "set wr_singlescale", "set wr_vecnames",
+             "wrdata top_step_edges.data v(clk) v(cmp)"]
+    for clock in range(1, 9):
+        lines += [
+            f"meas tran bench_sense_{clock} find v(sense) when v(clk)={half:.4g} fall={clock}",
+            f"meas tran bench_cmp_{clock} find v(cmp) at={(clock + 0.4) * PERIOD:.6g}",
+        ]
+    for clock in range(1, 9):
+        lines += [f"print bench_sense_{clock}", f"print bench_cmp_{clock}"]
+    analysis = [
+        f"VCLK clk_source 0 pulse(0 {{vdd}} {PERIOD / 2:.6g} 10n 10n {PERIOD / 2 - 10e-9:.6g} {PERIOD:.6g})",
+        "RCLK clk_source clk 1k",
+        f".tran 1u {tstop:.6g} 0 {MAX_STEP}",
+    ]
+    deck = top_step_deck(corner, rsense, levels, analysis, "\n".join(lines))
+    figures = run_deck(corner.folder, "top_step", deck, corner.vdd)
+    differences = []
+    for clock, (trial, keep) in enumerate(trials, 1):
+        for key in (f"sense_{clock}", f"cmp_{clock}"):
+            if key not in figures:
+                raise BenchError(f"the top-step deck printed no {key}")
+        difference = figures[f"sense_{clock}"] - settled
+        decided = figures[f"cmp_{clock}"] > half
+        note = "" if decided == keep else ", against the settled value's decision"
+        print(f"decision {clock}: trial {trial}, SENSE {figures[f'sense_{clock}']:.6f} V, "
+              f"{difference * 1e3:+.3f} mV from settled, kept {int(decided)}{note}", flush=True)
+        differences.append(difference)
+    print(f"worst_diff_mv = {worst_difference(differences) * 1e3:.4f}")
+
+
+def worst_difference(differences):
+    """Largest distance from the settled value, whatever its sign."""
+    if not differences:
+        raise BenchError("no decision to compare")
+    return max(abs(difference) for difference in differences)
+
+
+def mode_slow_clock(corner, logic):
+    """The same sensor with the normal clock and with a settled reference."""
+    flag, code, clocks, _ = convert(corner, logic, corner.rsense, "convert")
+    slow = PERIOD * SLOW_CLOCK_FACTOR
+    flag_slow, code_slow, clocks_slow, _ = convert(corner, logic, corner.rsense, "convert_slow", period=slow)
+    if not (math.isfinite(clocks) and math.isfinite(clocks_slow)):
+        raise BenchError("a conversion did not finish")
+    print(f"flag = {flag}")
+    print(f"code = {code}")
+    print(f"flag_slow = {flag_slow}")
+    print(f"code_slow = {code_slow}")
+    print(f"code_diff_lsb = {code_error(flag, code, flag_slow, code_slow)}")
+
+
 def mode_settle(corner, logic):
     first = FIRST_EDGE
     second = first + 17 * PERIOD
@@ -329,8 +586,8 @@ def mode_settle(corner, logic):
     extra = "\n".join([f"let vdd_level = {corner.vdd:.4g}"]
                       + sample_lines(sample_first, "_a") + sample_lines(sample_second, "_b"))
     deck = conversion_deck(corner, logic, SETTLE_OHM, [first, second], tstop, False, extra,
-                           csense_switch=(SETTLE_FARAD, first + 16.9 * PERIOD))
-    figures = run_deck(corner.folder, "settle", deck)
+                           csense_switch=(SETTLE_FARAD, first + 16.9 * PERIOD), edges="settle_edges.data")
+    figures = run_deck(corner.folder, "settle", deck, corner.vdd)
     flag_a, code_a = decode(figures, "_a")
     flag_b, code_b = decode(figures, "_b")
     if figures.get("done_a", 0) < 0.5 or figures.get("done_b", 0) < 0.5:
@@ -353,8 +610,9 @@ def mode_supply(corner, logic):
         f"meas tran bench_isense avg i(vsense) from={start:.6g} to=bench_tdone",
         "print bench_isense",
     ])
-    deck = conversion_deck(corner, logic, SUPPLY_OHM, [start], start + 10 * PERIOD, False, extra)
-    figures = run_deck(corner.folder, "supply", deck)
+    deck = conversion_deck(corner, logic, SUPPLY_OHM, [start], start + 10 * PERIOD, False, extra,
+                           edges="supply_edges.data")
+    figures = run_deck(corner.folder, "supply", deck, corner.vdd)
     for key in ("tdone", "isup", "isense"):
         if key not in figures:
             raise BenchError(f"the supply deck printed no {key}")
@@ -371,6 +629,9 @@ MODES = {
     "open": mode_open,
     "settle": mode_settle,
     "supply": mode_supply,
+    "gigaohm": mode_gigaohm,
+    "top_settle": mode_top_settle,
+    "slow_clock": mode_slow_clock,
 }
 
 
@@ -380,7 +641,7 @@ def main(argv):
         return 2
     try:
         corner = Corner(os.environ)
-        needs_sensor = argv[1] in ("convert", "accuracy", "range")
+        needs_sensor = argv[1] in ("convert", "accuracy", "range", "top_settle", "slow_clock")
         if needs_sensor:
             if not corner.rsense_text:
                 raise BenchError("SIGNOFF_RSENSE is not set")

@@ -7,7 +7,7 @@ import math
 RM_OHM = 1.0011e6       # RM with its select switch
 RL_OHM = 10.078e3       # RL with its select switch
 RP_OHM = 10.243e6       # RP with its ground switch
-RPT_OHM = 10.243e6      # RP with its VT switch
+RPT_OHM = 10.246e6      # RP with its VT switch, SENSE at 0.92 VT (benches/rpar_top.sp)
 ILSB_A = 7.9999e-9      # IDAC unit, IREF / 128
 VCM_V = 0.9
 

@@ -1,5 +1,7 @@
 """Channel bench measurement tests"""
 
+import contextlib
+import io
 import math
 import os
 import sys
@@ -147,6 +149,116 @@ class CornerEnvironment(unittest.TestCase):
         finally:
             os.environ.clear()
             os.environ.update(saved)
+
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+class ComparatorAtEdges(unittest.TestCase):
+    def test_interpolates_at_mid_rail(self):
+        # CLK rises 0 to 1.8 V from 1 to 2 s, so it crosses 0.9 V at 1.5 s, where CMP reads 0.45 V
+        rows = [(0.0, 0.0, 0.0), (1.0, 0.0, 0.0), (2.0, 1.8, 0.9), (3.0, 1.8, 0.9)]
+        self.assertEqual(channel.cmp_at_rising_edges(rows, 1.8), [(1.5, 0.45)])
+
+    def test_falling_edges_are_ignored(self):
+        rows = [(0.0, 1.8, 0.9), (1.0, 0.0, 0.9), (2.0, 0.0, 0.9)]
+        self.assertEqual(channel.cmp_at_rising_edges(rows, 1.8), [])
+
+    def test_band_edges(self):
+        # 0.2 and 0.8 of 1.8 V are 0.36 and 1.44 V
+        samples = [(1.0, 0.35), (2.0, 0.37), (3.0, 1.43), (4.0, 1.45)]
+        self.assertEqual(sorted(channel.undecided(samples, 1.8)), [(2.0, 0.37), (3.0, 1.43)])
+
+    def test_nearest_mid_rail_first_in_both_orders(self):
+        samples = [(1.0, 0.5), (2.0, 0.85)]
+        self.assertEqual(channel.undecided(samples, 1.8)[0], (2.0, 0.85))
+        self.assertEqual(channel.undecided(list(reversed(samples)), 1.8)[0], (2.0, 0.85))
+
+    def test_decided_file_passes(self):
+        rows = channel.read_edges(os.path.join(CASES, "edges_decided.data"))
+        samples = channel.cmp_at_rising_edges(rows, 1.8)
+        self.assertEqual([round(level, 3) for _, level in samples], [1.8, 0.1])
+        self.assertAlmostEqual(samples[1][0], 1.500005e-3)
+        channel.check_edges(os.path.join(CASES, "edges_decided.data"), 1.8)
+
+    def test_undecided_file_fails(self):
+        with self.assertRaises(channel.BenchError) as caught:
+            channel.check_edges(os.path.join(CASES, "edges_undecided.data"), 1.8)
+        self.assertIn("1 of 2", str(caught.exception))
+
+    def test_file_without_edges_fails(self):
+        with self.assertRaises(channel.BenchError):
+            channel.check_edges(os.path.join(CASES, "edges_no_edge.data"), 1.8)
+
+    def test_garbled_and_missing_files_fail(self):
+        for name in ("edges_garbled.data", "no_such_file.data", "decades_tt.csv"):
+            with self.assertRaises(channel.BenchError, msg=name):
+                channel.read_edges(os.path.join(CASES, name))
+
+
+class TopStep(unittest.TestCase):
+    def test_trials_of_a_known_code(self):
+        # 232 is 11101000
+        self.assertEqual(channel.sar_trials(232), [(128, True), (192, True), (224, True), (240, False),
+                                                   (232, True), (236, False), (234, False), (233, False)])
+
+    def test_trials_at_the_ends(self):
+        self.assertTrue(all(keep for _, keep in channel.sar_trials(255)))
+        self.assertEqual([trial for trial, _ in channel.sar_trials(0)], [128, 64, 32, 16, 8, 4, 2, 1])
+
+    def test_worst_difference_either_sign_and_order(self):
+        self.assertEqual(channel.worst_difference([-2e-3, 1e-3]), 2e-3)
+        self.assertEqual(channel.worst_difference([1e-3, -2e-3]), 2e-3)
+        self.assertEqual(channel.worst_difference([1e-3, 3e-3]), 3e-3)
+        with self.assertRaises(channel.BenchError):
+            channel.worst_difference([])
+
+    def test_control_change_follows_its_edge(self):
+        lines = channel.control_sources({"ent": (0, [(0, 1), (2, 1), (3, 0)])}, 1e-3)
+        self.assertEqual(lines[0], "Vent drive_ent 0 pwl(0 0 0.00050001 0 0.000500011 {vdd} "
+                                   "0.00350001 {vdd} 0.003500011 0)")
+        self.assertEqual(lines[1], "XBent drive_ent ent vdd 0 logic_buffer")
+
+    def test_changed_step_counts_as_changed_code(self):
+        # a settle conversion that moved from the high step to the top step with the same code
+        self.assertEqual(channel.code_error(6, 14, 5, 14), 256)
+        self.assertEqual(channel.code_error(5, 14, 6, 14), 256)
+
+    def test_top_step_estimate(self):
+        arguments = {"rpt": 10.24e6}
+        self.assertAlmostEqual(range_map.estimate(6, 232, **arguments), 10.24e6 * 232.5 / 23.5)
+        self.assertEqual(range_map.estimate(6, 255, **arguments), math.inf)
+        self.assertEqual(range_map.ideal(112.5e6, rpt=10.24e6), (6, 234))
+
+
+class SettleComparison(unittest.TestCase):
+    def settle_output(self, first, second):
+        """What the settle mode prints for two given results, with the deck stubbed out."""
+        figures = bits(*first, "_a")
+        figures.update(bits(*second, "_b"))
+        figures.update({"done_a": 1.0, "done_b": 1.0})
+        corner = channel.Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                                 "SIGNOFF_DIR": "d", "SIGNOFF_VDD": "1.98"})
+        saved = channel.run_deck
+        channel.run_deck = lambda *arguments, **options: figures
+        try:
+            with contextlib.redirect_stdout(io.StringIO()) as printed:
+                channel.mode_settle(corner, "logic.vvp")
+        finally:
+            channel.run_deck = saved
+        return channel.parse_figures("\n".join("bench_" + line for line in printed.getvalue().splitlines()))
+
+    def test_changed_step_fails_as_changed_code(self):
+        # 50 Mohm that moved from the high step to the top step keeps no code in common
+        printed = self.settle_output((5, 14), (6, 14))
+        self.assertEqual(printed["code_diff_lsb"], 256)
+        self.assertEqual((printed["flag_bare"], printed["flag_loaded"]), (5, 6))
+        printed = self.settle_output((6, 14), (5, 14))
+        self.assertEqual(printed["code_diff_lsb"], 256)
+
+    def test_same_step_counts_codes(self):
+        self.assertEqual(self.settle_output((5, 14), (5, 15))["code_diff_lsb"], 1)
+        self.assertEqual(self.settle_output((5, 15), (5, 14))["code_diff_lsb"], 1)
 
 
 if __name__ == "__main__":

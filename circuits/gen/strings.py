@@ -52,8 +52,9 @@ def rdac():
     # Tree
     lines += [
         "* transmission-gate tree, D0 at the leaves",
-        "* At ss, 1.62 V and 0 C both devices of a gate are weak near 0.85 V (250 kohm each at",
-        "* W = 1 um), which sets the settling of the 2 pF load. Gates carry no DC current.",
+        "* At ss, 1.62 V and 0 C both devices of a gate are weak near 0.85 V (500 kohm each and",
+        "* 250 kohm together at W = 1 um, 25 kohm at 1.07 V), which sets the settling of the",
+        "* 2 pF load. Gates carry no DC current.",
         "* Subtrees of the lowest quarter pass NMOS only and those of the top quarter PMOS only,",
         "* where the other device adds nothing but load and simulation time.",
     ]
@@ -104,8 +105,8 @@ def rpar():
         "* Off in every other step with VT on one side, so its leakage runs through RP into SENSE.",
         mos("Mentn", "ent_b", "ENT", "VSS", "VSS", "nfet_01v8", 0.5, 0.15, "drives one gate"),
         mos("Mentp", "ent_b", "ENT", "VDD", "VDD", "pfet_01v8", 1, 0.15),
-        mos("Mtop", "tap256", "ent_b", "VT", "VDD", "pfet_01v8_hvt", 1, 1,
-            "a few kohm on against 10 Mohm; high threshold and 1 um for picoamps off at ff, 70 C"),
+        mos("Mtop", "tap256", "ent_b", "VT", "VDD", "pfet_01v8_hvt", 4, 1,
+            "4 to 7 kohm on against 10 Mohm; high threshold and 1 um for picoamps off at ff, 70 C"),
         "",
         "* wire estimates",
         "Cwsense SENSE VSS 30f",
