@@ -8,7 +8,7 @@ import sys
 
 CORNERS = ("tt", "slow", "fast")
 CODES = 256
-FLAG_ORDER = (7, 0, 1, 2, 3, 4, 5, 6)
+FLAG_ORDER = (7, 0, 1, 2, 3, 4, 5, 6, "open")
 
 
 def divider_edge(rref, code):
@@ -16,8 +16,11 @@ def divider_edge(rref, code):
     return rref * code / (CODES - code)
 
 
-def spans(rm, rl):
-    """Lower and upper sensor edge of every flag, from the window edges of the logic."""
+def spans(rm, rl, rpt):
+    """Lower and upper sensor edge of every flag, from the window edges of the logic.
+
+    Flag 6 is the top step, whose code 255 marks an open sensor under the key "open".
+    """
     return {
         7: (0.0, divider_edge(rl, 1)),
         0: (divider_edge(rl, 1), divider_edge(rl, 23)),
@@ -25,22 +28,23 @@ def spans(rm, rl):
         2: (divider_edge(rl, 128), divider_edge(rm, 24)),
         3: (divider_edge(rm, 24), divider_edge(rm, 128)),
         4: (divider_edge(rm, 128), divider_edge(rm, 241)),
-        5: (divider_edge(rm, 241), divider_edge(rm, 255)),
-        6: (divider_edge(rm, 255), float("inf")),
+        5: (divider_edge(rm, 241), divider_edge(rm, 252)),
+        6: (divider_edge(rm, 252), divider_edge(rpt, 255)),
+        "open": (divider_edge(rpt, 255), float("inf")),
     }
 
 
 def read_params(path):
-    """RM and RL of one corner, from the model bench's parameter file."""
+    """RM, RL and RP with its VT switch at one corner, from the model bench's parameter file."""
     with open(path) as handle:
         params = json.load(handle)
     try:
-        rm, rl = float(params["rm_ohm"]), float(params["rl_ohm"])
+        values = tuple(float(params[key]) for key in ("rm_ohm", "rl_ohm", "rpt_ohm"))
     except (KeyError, TypeError, ValueError) as error:
-        raise ValueError(f"{path} holds no usable rm_ohm and rl_ohm") from error
-    if not (rm > 0 and rl > 0):
+        raise ValueError(f"{path} holds no usable rm_ohm, rl_ohm and rpt_ohm") from error
+    if not all(value > 0 for value in values):
         raise ValueError(f"{path} holds a resistance that is not positive")
-    return rm, rl
+    return values
 
 
 def corner_file(sweep, corner):
@@ -56,7 +60,7 @@ def ohms(value):
         return "0"
     if value == float("inf"):
         return "open"
-    for scale, unit in ((1e6, " Mohm"), (1e3, " kohm"), (1.0, " ohm")):
+    for scale, unit in ((1e9, " Gohm"), (1e6, " Mohm"), (1e3, " kohm"), (1.0, " ohm")):
         if value >= scale:
             return f"{value / scale:.3g}{unit}"
     return f"{value:.3g} ohm"
@@ -67,7 +71,8 @@ def table(sweep):
     lines = ["| flag | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for flag in FLAG_ORDER:
         cells = [f"{ohms(per_corner[c][flag][0])} to {ohms(per_corner[c][flag][1])}" for c in CORNERS]
-        lines.append(f"| {flag} | " + " | ".join(cells) + " |")
+        label = "6, code 255" if flag == "open" else flag
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

@@ -76,9 +76,11 @@ class RangeSpans(unittest.TestCase):
         self.assertAlmostEqual(spans[1][1], 1e4)
         self.assertAlmostEqual(spans[4][1], 1e6 * 241 / 15)
         self.assertAlmostEqual(spans[7][1], 1e4 / 255)
+        self.assertAlmostEqual(spans[5][1], 1e6 * 252 / 4)
+        self.assertAlmostEqual(spans["open"][0], 10.24e6 * 255)
 
     def test_spans_follow_each_other(self):
-        spans = range_spans.spans(1.1e6, 1.1e4)
+        spans = range_spans.spans(1.1e6, 1.1e4, 1.1e7)
         order = [spans[flag] for flag in range_spans.FLAG_ORDER]
         for lower, upper in zip(order, order[1:]):
             self.assertEqual(lower[1], upper[0])
@@ -95,6 +97,7 @@ class RangeSpans(unittest.TestCase):
         self.assertEqual(range_spans.ohms(39.5), "39.5 ohm")
         self.assertEqual(range_spans.ohms(1.61e7), "16.1 Mohm")
         self.assertEqual(range_spans.ohms(1040.0), "1.04 kohm")
+        self.assertEqual(range_spans.ohms(2.61e9), "2.61 Gohm")
 
 
 class ReadLevels(unittest.TestCase):

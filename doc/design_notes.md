@@ -164,3 +164,19 @@ Three CI runs of the same circuits gave comp_offset_low 0.477, 0.475 and 0.475 m
 ## Mismatch that moves no code
 
 After the RDAC string and RL and RM were resized, all 6 mismatch samples of the accuracy bench at 1 kohm and fast read the same codes, and signoff refused the row because nothing showed that the mismatch acted. The error in percent is a function of the codes alone. The accuracy bench now also prints SENSE at the last decision (`sense_last_mv`), which moved by up to 0.12 mV over the 6 samples, while the codes and the error did not.
+
+## StrongARM latch balanced at the operating point
+
+With `.ic` on the set-reset latch's q and qb alone, CMP read 0.675 V at the first rising edge of a 112.5 Mohm conversion at slow, and the channel benches' check of CMP at each rising edge failed the run. At time 0 the clock is low and SENSE and VDAC are both at 0 V, so the operating point puts both StrongARM outputs at 0.656 V. Without noise the latch stays balanced until its first reset and holds both inputs of the set-reset latch near 0.66 V, so q and qb drifted to 0.23 and 0.44 V. Every channel deck now sets la, q low and lb, qb high together, and CMP then starts at 0 V.
+
+## Top-step decisions kicked by the PMOS pair's well
+
+At slow with 112.5 Mohm, SENSE at the second top-step decision sat 1.73 mV from its settled value, against a quarter LSB (1.6 mV). When the tap rises from 0.81 to 1.22 V the comparator's PMOS pair turns off, and its tail and wells (tied together) jump from 1.40 to 1.62 V. The bootstrapped gate capacitance of the SENSE-side device then kicks SENSE by about 75 mV, which decays with the node's 130 us time constant. The first trial's kick helps, because the tap falls. The row is listed in signoff/pending with its figure.
+
+## RDAC tree weakest near 0.85 V
+
+The tree was sized for its weakest level at 1.07 V at the slow corner, where the review placed it. A 1 um gate at slow measures about 500 kohm per device at 0.85 V (250 kohm for the pair) but 25 kohm at 1.07 V, and a copy of rdac_settle aimed at the tap nearest 0.85 V took 43.4 us against 20.1 us at the 1.07 V tap, both inside the 50 us row. The generator's comment names 0.85 V again.
+
+## VT switch of RP sized by its on-resistance
+
+Every size of the high-threshold PMOS that was tried for ENT leaked 0.15 to 0.8 pA off at ff and 70 C, at the simulator's floor, so leakage did not set the size. The first cut of 1 by 1 um was 16 to 27 kohm on. At 4 by 1 um it is 4.2 to 6.8 kohm over the corners, which the range map takes in through RP with its switch (10.246 Mohm at tt).
