@@ -1,6 +1,6 @@
 # oshen-ladder
 
-oshen-ladder is a resistive gas-sensor front end for SKY130. It reads a metal-oxide sensor wired from SENSE to ground, from 100 ohm to 112.5 Mohm, and returns a 3-bit range flag and an 8-bit code. From 1 kohm to 10 Mohm the resistance that the code gives is within 8% after one gain trim, over 1.62 to 1.98 V and 0 to 70 C. The channel is built from the kit's 1.8 V transistors and its high-poly resistor, and the range-select logic is synthesizable SystemVerilog. The IDAC's unit array is drawn in Magic, and every channel bench simulates its extracted netlist. The other blocks are simulated from their schematics with estimated wire loads.
+oshen-ladder is a resistive gas-sensor front end for SKY130. It reads a metal-oxide sensor wired from SENSE to ground, from 100 ohm to beyond 112.5 Mohm, and returns a 3-bit range flag and an 8-bit code. From 1 kohm to 10 Mohm the resistance that the code gives is within 8% after one gain trim, over 1.62 to 1.98 V and 0 to 70 C. The channel is built from the kit's 1.8 V transistors and its high-poly resistor, and the range-select logic is synthesizable SystemVerilog. The IDAC's unit array is drawn in Magic, and every channel bench simulates its extracted netlist. The other blocks are simulated from their schematics with estimated wire loads.
 
 ```
                  VDD
@@ -18,8 +18,10 @@ oshen-ladder is a resistive gas-sensor front end for SKY130. It reads a metal-ox
  IREF, B[7:0],    |    |                     |
  ENI          sensor  RP 10.24 Mohm         CMP
                   |    |                     |
-                 VSS [ENP]               ladder_sar -> FLAG[2:0], CODE[7:0], DONE
-                       |                 (drives D, B, ENR, ENI, SELM, SELL, ENP, SELV)
+                 VSS   +-[ENT]- VT       ladder_sar -> FLAG[2:0], CODE[7:0], DONE
+                       |                 (drives D, B, ENR, ENI, SELM, SELL, ENP, ENT, SELV)
+                     [ENP]
+                       |
                       VSS
 ```
 
@@ -85,17 +87,18 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 ## How it works
 
-The sensor and an on-chip poly reference form a divider from the switched top node VT, and an 8-bit SAR compares the divider against the taps of a resistor string hung from the same VT. The supply drops out of the ratio, and the only absolute quantity left is the poly sheet resistance, which one gain trim removes. Above about 15 Mohm the divider runs out of resolution, so the IDAC drives the sensor with RP in parallel and the SAR balances SENSE against VCM.
+The sensor and an on-chip poly reference form a divider from the switched top node VT, and an 8-bit SAR compares the divider against the taps of a resistor string hung from the same VT. The supply drops out of the ratio, and the only absolute quantity left is the poly sheet resistance, which one gain trim removes. From about 15 to 63 Mohm the divider against RM runs out of resolution, so the IDAC drives the sensor with RP in parallel and the SAR balances SENSE against VCM. Above about 63 Mohm the top step makes RP (10.24 Mohm) the divider's reference instead, through its own switch from VT, and reads the highest sensors as a ratio again. Every top-step result is flag 6, and top code 255 marks an open sensor.
 
 A conversion starts on the rising clock edge that samples START. The logic sets a trial code on each rising edge, the DAC and SENSE settle in the first half period, and the comparator decides on the falling edge. The coarse step always runs against RM. Its code either stands as the result or selects one fine step, and DONE rises after 8 clocks (coarse only) or 16 clocks (two steps). The flag and code are held until the next START.
 
 | step | excitation | comparator compares | next |
 |---|---|---|---|
-| coarse | VT through RM into SENSE | SENSE against the RDAC tap | code 0 to 23: low step; 241 to 254: high step; 255: open; else done |
+| coarse | VT through RM into SENSE | SENSE against the RDAC tap | code 0 to 23: low step; 241 to 251: high step; 252 to 255: top step; else done |
 | low | VT through RL into SENSE | SENSE against the RDAC tap | done |
 | high | IDAC into SENSE, RP across SENSE, VT grounded | SENSE against VCM | done |
+| top | VT through RP into SENSE | SENSE against the RDAC tap | done |
 
-In the divider steps a bit is kept when SENSE is above the tap. In the high step a bit is kept when SENSE is below VCM, because more current raises SENSE. VT is pulled to ground through the high step and after DONE, so that no off switch on SENSE sees the supply.
+In the divider steps (coarse, low and top) a bit is kept when SENSE is above the tap. In the high step a bit is kept when SENSE is below VCM, because more current raises SENSE. VT is pulled to ground through the high step and after DONE, so that no off switch on SENSE sees the supply.
 
 ### Blocks
 

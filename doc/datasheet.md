@@ -1,12 +1,12 @@
 # oshen-ladder datasheet
 
-oshen-ladder reads a metal-oxide gas sensor wired from its SENSE pin to ground and returns a 3-bit range flag and an 8-bit code. It covers 100 ohm to 112.5 Mohm in one conversion of 8 or 16 clocks, and from 1 kohm to 10 Mohm the resistance that you compute from the flag and code is within 8% after one gain trim at 27 C, over 1.62 to 1.98 V and 0 to 70 C. The channel is built in SKY130 from 1.8 V core devices and high-resistance poly, and its range-select logic is synthesizable SystemVerilog.
+oshen-ladder reads a metal-oxide gas sensor wired from its SENSE pin to ground and returns a 3-bit range flag and an 8-bit code. It covers 100 ohm to above 1 Gohm in one conversion of 8 or 16 clocks, and from 1 kohm to 10 Mohm the resistance that you compute from the flag and code is within 8% after one gain trim at 27 C, over 1.62 to 1.98 V and 0 to 70 C. The channel is built in SKY130 from 1.8 V core devices and high-resistance poly, and its range-select logic is synthesizable SystemVerilog.
 
-Below about 15 Mohm the sensor and an on-chip poly reference form a divider from a switched top node VT, and an 8-bit SAR compares the divider against the taps of a resistor string hung from the same VT, so the supply drops out of the reading. Above that, a binary-weighted current DAC (IDAC) drives the sensor with a 10.24 Mohm string RP in parallel, and the SAR balances SENSE against the common-mode voltage VCM.
+Below about 15 Mohm the sensor and an on-chip poly reference form a divider from a switched top node VT, and an 8-bit SAR compares the divider against the taps of a resistor string hung from the same VT, so the supply drops out of the reading. From there to about 63 Mohm, a binary-weighted current DAC (IDAC) drives the sensor with a 10.24 Mohm string RP in parallel, and the SAR balances SENSE against the common-mode voltage VCM. Above about 63 Mohm, the top step uses RP as the divider's reference from VT, and the reading is a ratio again.
 
 | quantity | value | conditions |
 |---|---|---|
-| sensor range | 100 ohm to 112.5 Mohm | flag 7 marks a short and flag 6 an open sensor |
+| sensor range | 100 ohm to above 1 Gohm | flag 7 marks a short, and flag 6 with code 255 an open sensor |
 | resistance error after one gain trim | within 4.66% on transistors (limit 8%) | 1 kohm to 10 Mohm, 1.62 to 1.98 V, 0 to 70 C |
 | result | 3-bit range flag and 8-bit code | |
 | conversion time | 8 or 16 clocks | 8 or 16 ms at the 1 kHz clock |
@@ -52,9 +52,10 @@ To convert, raise START so that a rising edge of CLK samples it high while the c
 
 | step | excitation | comparator compares | after 8 clocks |
 |---|---|---|---|
-| coarse | VT through RM (1 Mohm) into SENSE | SENSE against the RDAC tap | code 0 to 23: low step; 241 to 254: high step; 255: open, done; else done |
+| coarse | VT through RM (1 Mohm) into SENSE | SENSE against the RDAC tap | code 0 to 23: low step; 241 to 251: high step; 252 to 255: top step; else done |
 | low | VT through RL (10 kohm) into SENSE | SENSE against the RDAC tap | done |
 | high | IDAC into SENSE, RP across SENSE, VT grounded | SENSE against VCM | done |
+| top | VT through RP (10.24 Mohm) into SENSE | SENSE against the RDAC tap | done |
 
 ## Reading the result
 
@@ -68,8 +69,9 @@ The flag tells you which step produced the code and which formula turns it into 
 | 2 | low | 128 to 255 | 10 to 100 kohm |
 | 3 | coarse | 24 to 127 | 100 kohm to 1 Mohm |
 | 4 | coarse | 128 to 240 | 1 to about 15 Mohm |
-| 5 | high | any | above about 15 Mohm |
-| 6 | coarse | 255 | open sensor, above about 255 Mohm |
+| 5 | high | any | about 15 to 63 Mohm |
+| 6 | top | 0 to 254 | above about 63 Mohm |
+| 6 | top | 255 | open sensor, above about 2.6 Gohm |
 
 For flags 0 to 4 the code c of a divider step satisfies c/256 <= Rs/(Rs + Rref) < (c + 1)/256, so the estimate is
 
@@ -79,7 +81,11 @@ with Rref = RL = 10.078 kohm for flags 0, 1 and 2 and Rref = RM = 1.0011 Mohm fo
 
     1/Rs = (c + 0.5) * ILSB / VCM - 1 / (G * RP)
 
-with ILSB = 8.0 nA, VCM = 0.9 V and RP = 10.243 Mohm. Rref, RP and ILSB are the typical values of the schematic, each with its switch, and G is the gain trim below. Flag 7 reads as a short and flag 6 as an open sensor.
+with ILSB = 8.0 nA, VCM = 0.9 V and RP = 10.243 Mohm. For flag 6 the top step is a divider against RP with its own switch from VT, so
+
+    Rs = G * RPT * (c + 0.5) / (255.5 - c)
+
+with RPT = 10.246 Mohm. Rref, RP, RPT and ILSB are the typical values of the schematic, each with its switch, and G is the gain trim below. Flag 7 reads as a short. Only code 255 of flag 6 marks an open sensor. Any other code of flag 6 is a sensor above about 63 Mohm, and a 1 Gohm sensor reads code 253.
 
 The window edges are fixed codes, so the span of each flag moves with the poly sheet resistance. The spans at the three sign-off corners, computed from the block parameters that the model bench extracts at each corner (before the trim), are:
 
@@ -91,22 +97,23 @@ The window edges are fixed codes, so the span of each flag moves with the poly s
 | 2 | 10.1 kohm to 104 kohm | 11.2 kohm to 115 kohm | 8.94 kohm to 91.9 kohm |
 | 3 | 104 kohm to 1 Mohm | 115 kohm to 1.11 Mohm | 91.9 kohm to 888 kohm |
 | 4 | 1 Mohm to 16.1 Mohm | 1.11 Mohm to 17.8 Mohm | 888 kohm to 14.3 Mohm |
-| 5 | 16.1 Mohm to 255 Mohm | 17.8 Mohm to 282 Mohm | 14.3 Mohm to 226 Mohm |
-| 6 | 255 Mohm to open | 282 Mohm to open | 226 Mohm to open |
+| 5 | 16.1 Mohm to 63.1 Mohm | 17.8 Mohm to 69.8 Mohm | 14.3 Mohm to 56 Mohm |
+| 6 | 63.1 Mohm to 2.61 Gohm | 69.8 Mohm to 2.89 Gohm | 56 Mohm to 2.32 Gohm |
+| 6, code 255 | 2.61 Gohm to open | 2.89 Gohm to open | 2.32 Gohm to open |
 
-The spans come from RM and RL of each corner's model parameters (`make sweep`, then `python3 doc/range_spans.py build/sweep`). A sensor at the edge between two flags can read either, and both give its resistance.
+The spans come from RM, RL and RP with its VT switch of each corner's model parameters (`make sweep`, then `python3 doc/range_spans.py build/sweep`). A sensor at the edge between two flags can read either, and both give its resistance.
 
 The range-flag row of the specification holds the flag to the nominal span for sensors at 3.16 times each power of ten, which sit a factor of 1.75 or more from an edge at every corner.
 
 ## Trim procedure
 
-One gain trim at 27 C serves every range, because RL, RM and RP are drawn from one 40 kohm poly unit and the high step refers only to VCM and IREF.
+One gain trim at 27 C serves every range, because RL, RM and RP are drawn from one 40 kohm poly unit and the high step refers only to VCM and IREF. The trim through RM therefore removes RP's process spread in the top step too.
 
 1. Hold the part at 27 C and VDD at 1.8 V, and connect a 1.00 Mohm reference resistor from SENSE to VSS.
 2. Run one conversion. It must return flag 3 or 4; any other flag means a wiring fault.
 3. Compute the untrimmed estimate R0 = RM (c + 0.5) / (255.5 - c) from its code c, with RM = 1.0011 Mohm.
 4. Store G = 1.00 Mohm / R0.
-5. Multiply every later divider estimate by G, and use G RP in place of RP in the high-step formula.
+5. Multiply every later divider estimate by G, the top step's included, and use G RP in place of RP in the high-step formula.
 
 For example, the model of the typical corner (`make sweep`, run tt) reads the 1.00 Mohm resistor as code 127 in the coarse step, so R0 = 1.0011 Mohm x 127.5 / 128.5 = 0.9933 Mohm and G = 1.0067. At the slow and fast corners the same trim gives code 120 (G = 1.1233) at slow and code 137 (G = 0.8609) at fast, because RM at 27 C is 12% higher and 13% lower on those processes.
 
@@ -165,9 +172,9 @@ The supply current is averaged over one conversion of a 1 Mohm sensor, less the 
 
 The specification sets the supply current at the typical corner, and the bench runs there alone.
 
-It holds the comparator with its bias, the IDAC's reference leg and the RDAC string, whose VT / 1 Mohm (up to 2.0 uA) flows whenever VT is on. The sensor's own excitation comes on top and depends on the step. In the coarse step VDD drives the sensor through RM, at most VDD / RM (2.0 uA at 1.98 V) with a short, and in the low step through RL, at most VDD / RL (196 uA at 1.98 V). The high step drives at most 255 ILSB = 2.0 uA. Between conversions every switch on SENSE is open and VT is grounded.
+It holds the comparator with its bias, the IDAC's reference leg and the RDAC string, whose VT / 1 Mohm (up to 2.0 uA) flows whenever VT is on. The sensor's own excitation comes on top and depends on the step. In the coarse step VDD drives the sensor through RM, at most VDD / RM (2.0 uA at 1.98 V) with a short, and in the low step through RL, at most VDD / RL (196 uA at 1.98 V). The high step drives at most 255 ILSB = 2.0 uA, and the top step at most VDD / RP (0.22 uA at 1.98 V and fast). Between conversions every switch on SENSE is open and VT is grounded.
 
-A conversion takes 8 clocks when the coarse code stands, and 16 clocks when a low or high step follows (below about 100 kohm and above about 15 Mohm). At the specification's 1 kHz clock that is 8 or 16 ms, and DONE rises within the specification's 20 clocks at every corner (`function_corners`).
+A conversion takes 8 clocks when the coarse code stands, and 16 clocks when a low, high or top step follows (below about 100 kohm and above about 15 Mohm). At the specification's 1 kHz clock that is 8 or 16 ms, and DONE rises within the specification's 20 clocks at every corner (`function_corners`).
 
 ## Comparator
 
