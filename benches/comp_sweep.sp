@@ -1,10 +1,8 @@
 * comparator decision error across the input range
-.param frac=0 period=10u steps=100 span=2m
-.param level={frac*vdd}
+.param level=0
 
 * supplies and bias
 vsupply vdd 0 {vdd}
-vhalf half 0 {vdd/2}
 * comparator bias from the hub's reference through the IDAC's reference leg
 iref iref 0 1.024u
 vlow low 0 0
@@ -13,75 +11,112 @@ xsteer vdd iref vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 low low low low low low low low 
 riout iout 0 1Meg
 xbias vbp nbias vdd 0 bias
 
-* inputs through 1 kohm, INP ramps across the tap
+* VDAC from the tap and INP from SENSE, each through its source impedance at the level, set below
+vdac dacsrc 0 {level}
+rdac dacsrc vdac 100k
+cdac vdac 0 0.1p
+vinp inpsrc 0 {level}
+rinp inpsrc inp 100k
+cinp inp 0 5p
+
 vcm cmsrc 0 0.9
 rcm cmsrc vcm 1k
-vdac dacsrc 0 {level}
-rdac dacsrc vdac 1k
-vinp inpsrc 0 pwl(0 {level-span} {5*period} {level-span} {(5+steps)*period} {level+span})
-rinp inpsrc inp 1k
 vsel selsrc 0 0
 rsel selsrc selv 1k
 
-* Clock at 100 kHz instead of 1 kHz to shorten the run. The preamplifier settles in a few us.
-vclk clksrc 0 pulse(0 {vdd} 0 10n 10n {period/2-10n} {period})
+* Clock starts high, so that the operating point finds the latch in reset, and falls once.
+vclk clksrc 0 pulse({vdd} 0 0.3u 10n 10n 10u 20u)
 rclk clksrc clk 1k
 
 xdut inp vdac vcm selv clk out nbias vdd 0 comparator
 * logic input
 cload out 0 5f
 
-* Use Gear integration, because trapezoidal integration rings on the latch nodes
-.options method=gear
+* Start the set-reset latch with OUT low, because the operating point leaves it balanced.
+.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+
+* Gear integration, because trapezoidal integration rings on the latch nodes. Tight tolerances,
+* because at the default ones the integration error decides inputs up to 0.3 mV from the threshold.
+.options method=gear reltol=1e-5 vntol=1e-8
 
 .control
-set worst = 0
-let index = 0
-while index <= 20
-  * step the level by 0.05 VDD
-  let fraction = index * 0.05
-  alterparam frac = $&fraction
-  reset
-  save v(out) v(half) v(inp) v(vdac)
-  tran 1u 1.06m
-  let diff = v(inp) - v(vdac)
+save v(out) v(vdd)
 
-  * check that OUT starts low
-  meas tran start find v(out) at=45u
-  let error = 1000
+* Declare the loop vectors before the first analysis, so that they stay in the constant plot.
+let supply = 0
+let level = 0
+let rtap = 0
+let rdivider = 0
+let lower = 0
+let upper = 0
+let input = 0
+let start = 0
+let decision = 0
+let valid = 1
+let trial = 0
+let error = 0
+let worst = 0
+let where = 0
 
-  * find the first decision above the tap that OUT still holds before the next rising edge
-  let found = 0
-  let rising = -1
-  if start > v(half)[0]
-    let found = 2
+* read the supply
+op
+let supply = v(vdd)
+
+* step the level by 0.05 VDD
+foreach fraction 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1
+  * set the level and the source impedances of the tap and the divider there
+  let level = $fraction*supply
+  let rtap = 1Meg*$fraction*(1 - $fraction) + 10k
+  let rdivider = 1Meg*$fraction
+  if $fraction gt 0.85
+    let rdivider = 10.24Meg*$fraction
   end
-  let count = 1
-  while count <= 20
-    if found = 0
-      meas tran rising when v(out)=v(half) rise=$&count from=50u
+  if rdivider lt 1k
+    let rdivider = 1k
+  end
+  alter vdac dc = $&level
+  alter rdac resistance = $&rtap
+  alter rinp resistance = $&rdivider
+
+  * Decide once from reset at each input of a binary search. A search that ends next to either
+  * end of the span has not found the threshold inside it.
+  let lower = level - 2m
+  let upper = level + 2m
+  let trial = 0
+  while trial lt 10
+    let input = (lower + upper)/2
+    alter vinp dc = $&input
+    tran 10n 1.5u 0 50n
+    let start = vecmax(v(out)*(time lt 0.29u))
+    let decision = v(out)[length(v(out)) - 1]
+    if start gt 0.1*supply | (decision gt 0.1*supply & decision lt 0.9*supply)
+      let valid = 0
     end
-    if found = 0 & rising > 0
-      let edge = floor((rising - 5u) / 10u) * 10u + 5u
-      let late = edge + 4.8u
-      meas tran held find v(out) at=$&late
-      if held > v(half)[0]
-        let found = 1
-        let before = edge - 50n
-        meas tran dv find diff at=$&before
-        * take off half of the 0.04 mV step, because the threshold lies between two decisions
-        let error = (dv - 0.02m) * 1000
-      end
+    if decision gt 0.5*supply
+      let upper = input
+    else
+      let lower = input
     end
-    let count = count + 1
+    let trial = trial + 1
   end
-  echo "level $&fraction VDD: error $&error mV"
-  let size = abs(error)
-  if size > $worst
-    set worst = "$&size"
+  if lower lt level - 2m + 1u | upper gt level + 2m - 1u
+    let valid = 0
   end
-  let index = index + 1
+
+  * Take the middle of the last step, half a step below the lowest input that decided high.
+  let error = ((lower + upper)/2 - level)*1000
+  echo "level $fraction VDD: error $&error mV"
+  if abs(error) gt worst
+    let worst = abs(error)
+    let where = $fraction
+  end
 end
-echo "worst_error_mv = $worst"
+
+echo "worst at $&where VDD"
+if valid = 1
+  echo "worst_error_mv = $&worst"
+else
+  echo "a decision was not clean or a span missed the threshold, no figure"
+end
 .endc
 .end

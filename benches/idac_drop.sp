@@ -21,8 +21,18 @@ XDAC vdd vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 0 idac
 XSTEER vdd iref vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 b7 b6 b5 b4 b3 b2 b1 b0 eni iout 0 idac_steer
 XBIAS vbp ibias vdd 0 bias
 
-* comparator tail input, modelled as its NMOS diode
-XLOAD ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the comparator as the bias mirror's load, held in reset with its inputs at mid-rail
+VMID mid 0 {vdd/2}
+VCM vcm 0 0.9
+RINP mid inp 1k
+RDAC mid vdac 1k
+RSEL lo selv 1k
+RCLK hi clk 1k
+XCMP inp vdac vcm selv clk out ibias vdd 0 comparator
+CLOAD out 0 5f
+
+* The set-reset latch holds either state in reset, so start it in one.
+.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
 * output held at 0 V and 1.2 V
 VOUT iout 0 0

@@ -22,9 +22,31 @@ rd0 low d0 100
 xref vdd vt sense enr selm sell 0 rref
 rsense sense 0 100k
 
-* DAC with the comparator's input as 2 pF
+* DAC into the comparator, tracking with its latch in reset and VDAC selected
 xdac vt vdac d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 rdac
-cload vdac 0 2p
+vcm cm_s 0 0.9
+rcm cm_s vcm 1k
+vselv selv_s 0 0
+rselv selv_s selv 1k
+vclk clk_s 0 {vdd}
+rclk clk_s clk 1k
+* SENSE at the tap through the coarse divider's 500 kohm and the pin's 5 pF
+vinp inp_s 0 {vdd/2}
+rinp inp_s inp 500k
+cinp inp 0 5p
+xcmp inp vdac vcm selv clk out ibias vdd 0 comparator
+cout out 0 5f
+
+* comparator bias from the hub's reference through the IDAC's reference leg
+iref iref 0 1.024u
+vidle idle 0 0
+xidac vdd vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 0 idac
+xsteer vdd iref vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 idle idle idle idle idle idle idle idle idle iout 0 idac_steer
+riout iout 0 1Meg
+xbias vbp ibias vdd 0 bias
+
+* The set-reset latch holds either state in reset, so start it in one.
+.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
 .control
 op

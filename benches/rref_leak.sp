@@ -31,31 +31,32 @@ iref iref 0 1.024u
 xidac vdd vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 0 idac
 xsteer vdd iref vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 low low low low low low low low low sense 0 idac_steer
 
-* 10 Mohm sensor with its ammeter, and a check current
-rsensor sense sensor_low 10Meg
+* sensor with its ammeter, and a check current
+rsensor sense sensor_low 1Meg
 vsensor sensor_low 0 0
 iinject 0 sense 0
 
-* replica of the reference unit, to turn the drop across RM into its current
-* It must keep the width and length of the unit in the reference string.
-vunit unit_top 0 1
-xunit unit_top 0 0 sky130_fd_pr__res_high_po w=0.69 l=83.82
+* Tight tolerances, because the leakage is a difference of two nearly equal currents.
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
+* read RM with its select switch from sensors of 1 and 10 Mohm
 op
-let runit = -1/i(vunit)
-let irm = (v(xref.rm0) - v(sense))/(25*runit)
-let leak = i(vsensor) - irm
-let leak_na = 1e9*leak
+let drop = v(vt) - v(sense)
+let current = i(vsensor)
+alter rsensor resistance = 10Meg
+op
+let rm = (op1.drop - (v(vt) - v(sense)))/(op1.current - i(vsensor))
+let leak_na = 1e9*(i(vsensor) - (v(vt) - v(sense))/rm)
 
 * inject 0.5 nA and check that the measure moves by exactly that
 alter iinject dc = 0.5n
 op
-let irm = (v(xref.rm0) - v(sense))/(25*op1.runit)
-let moved_na = 1e9*(i(vsensor) - irm) - op1.leak_na
-let leak_na = op1.leak_na
-echo "check: injected 0.5 nA read as $&moved_na nA"
-if abs(moved_na - 0.5) < 0.01
+let moved_na = 1e9*(i(vsensor) - (v(vt) - v(sense))/op2.rm) - op2.leak_na
+let rm_mohm = op2.rm/1e6
+let leak_na = op2.leak_na
+echo "RM $&rm_mohm Mohm, injected 0.5 nA read as $&moved_na nA"
+if abs(moved_na - 0.5) < 0.01 & rm_mohm > 0.5 & rm_mohm < 2
   echo "leak_na = $&leak_na"
 else
   echo "check failed, no figure"

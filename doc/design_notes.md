@@ -153,13 +153,29 @@ A 100 us step limit removed 400 of the 2,931 time points of a conversion. Those 
 
 The `rusage` command of this ngspice 45 prints only the elapsed time, which grows with the load on the machine, and the conversion times first recorded (66 to 117 s) were read from it. benches/channel.py now prints the CPU time of every ngspice run from the operating system's own count for child processes. Measured that way, one conversion at 31.6 Mohm took 71 to 87 s of one core before device bypass.
 
-## rref_leak runs without mismatch
+## rref_leak read its replica's mismatch as leakage
 
-rref_leak reads RM's current from the drop across RM and a replica unit beside the channel, and the replica's own mismatch draw then reads as leakage (0.85 and 0.46 nA in two fast samples, against 0.007 nA without mismatch). Its row is a stretch row and runs without samples. A deck fit for mismatch would take RM from two operating points with different sensors, as the model bench does, at the cost of the leakage's own dependence on SENSE.
+rref_leak read RM's current from the drop across RM and a replica unit beside the channel, and the replica's own mismatch draw then read as leakage (0.85 and 0.46 nA in two fast samples, against 0.007 nA without mismatch), so the row ran without samples. The deck now takes RM with its switch from two operating points with 1 and 10 Mohm on SENSE, as the model bench does, and reads the leakage at 10 Mohm. It runs with 30 samples at fast (0.0020 to 0.0042 nA).
 
 ## Two sign-off runs differ in the last digits
 
-Three CI runs of the same circuits gave comp_offset_low 0.477, 0.475 and 0.475 mV and comp_offset 0.199, 0.199 and 0.203 mV, with every other figure the same, and two runs of `make sweep` gave 100 ohm at fast as code 2 and code 3, where SENSE sits within the comparator's resolution of a tap near 0 V. A deck rerun by hand outside signoff also started its set-reset latch in the other state. The cause was not found. The figures quoted in the datasheet and the README come from the last run of each.
+Three CI runs of the same circuits gave comp_offset_low 0.477, 0.475 and 0.475 mV and comp_offset 0.199, 0.199 and 0.203 mV, with every other figure the same, and two runs of `make sweep` gave 100 ohm at fast as code 2 and code 3. The same deck and seed run twice on one machine give identical logs. At ngspice's default reltol of 1e-3, though, the integration error of the second stage and the latch decides inputs up to about 0.3 mV from the threshold: three decisions at one input 0.31 mV above it went high, low and high, and the figure of one sample moved by 0.28 mV with the tolerance alone. Any change in a run's time steps (a host's maths library, or the last digit of a rebuilt extraction) then moves a sample by whole steps of the old 0.04 mV ramp. This difference between hosts was not reproduced here. The comparator benches now run with reltol=1e-5 and vntol=1e-8 and start their set-reset latch in a set state, and three decisions then agree at every trial, with the same figures at 1e-4 and 1e-6.
+
+## Default tolerances decided the comparator
+
+With the default tolerances the comparator benches' no-mismatch decision errors (0.08 to 0.12 mV over input levels) were numerical. With reltol=1e-5 the same sweep reads 0.006 to 0.014 mV. The channel decks keep the default tolerances, which a conversion needs for its run time, so the model bench's band of repeated decisions (0.05 to 0.15 mV) and codes that flip where SENSE sits within that band of a tap (100 ohm at fast) are probably the same effect.
+
+## RDAC settling doubled into the real comparator
+
+The RDAC benches loaded VDAC with 2 pF. With the comparator's own input (reference select and PMOS and NMOS input devices, in reset) as the load, the tap nearest 1.07 V settles in 20.1 us at slow instead of 10.6 us. rdac_settle now runs the taps nearest 0.85 V and 1.07 V and keeps the slower.
+
+## VCM is loaded by switch leakage
+
+The comparator's reference select was taken to load VCM with gates only. At fast it draws up to 1.27 nA from VCM through the off VCM switches when VDAC is near VDD, 0.1 pA with VDAC from 0.25 to 0.75 VDD, and 0.064 nA in the high step with VCM selected (benches/vcm_load.sp, operating points).
+
+## Comparator benches searched instead of ramped
+
+The comparator benches ramped their input through 100 to 250 decisions, which took 349 s a corner for comp_sweep and 108 s a sample for comp_edge. Each threshold is now found by a binary search of the input, one short transient a trial from an operating point taken in reset, 10 or 11 trials over 4 to 10 mV. The figure is still the rising threshold from a low output, with half a step taken off. At tt the search landed inside the old ramp's 0.04 mV step for every sample compared, with both run at the tight tolerances.
 
 ## Mismatch that moves no code
 
