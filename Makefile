@@ -73,7 +73,7 @@ signoff: logic extract
 crossings: logic extract
 	signoff run crossings/crossings.toml -j 6 --out $(BUILD)/crossings
 
-# Sweep the model over the whole range at each corner and join the tables
+# Sweep the model from 100 ohm to 1 Gohm at each corner and join the tables
 SWEEP_CORNERS := tt slow fast
 
 # signoff sim also ends with an error when the row misses, and a miss must still be recorded.

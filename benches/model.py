@@ -21,8 +21,11 @@ MODEL_SOURCES = [os.path.join(ROOT, "model", "oshen_ladder_model.sv"),
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 DECADE_VALUES = [1e5 * 10 ** (k / 5) for k in range(6)]
-SWEEP_FIRST, SWEEP_LAST, SWEEP_PER_DECADE = 100.0, 112.5e6, 50
+SWEEP_FIRST, SWEEP_LAST, SWEEP_PER_DECADE = 100.0, 1e9, 50
+STRETCH_OHM = 112.5e6
+SPOT_VALUES = [3.16e3, 31.6e3]
 SPEC_LOW, SPEC_HIGH = 1e3, 10e6
+TOP_SENSORS = (100e6, 150e6)
 
 # Keys of model_params.json, with the model parameter each one sets; corner and temp_c name the
 # condition of the block simulations
@@ -33,9 +36,11 @@ PARAMETERS = {
     "rm_ohm": ("RM_OHM", "RM with its select switch, from sensors of 1 and 10 Mohm"),
     "rl_ohm": ("RL_OHM", "RL with its select switch, SENSE near VDD/2"),
     "rp_ohm": ("RP_OHM", "RP with its ground switch, SENSE held at VCM"),
+    "rpt_ohm": ("RPT_OHM", "RP with its VT switch, from sensors of 100 and 150 Mohm in the top step"),
     "ilsb_a": ("ILSB_A", "IDAC current at code 255 over 255, output held at VCM"),
     "vcm_v": ("VCM_V", "comparator reference of the high step, V"),
     "leak_a": ("LEAK_A", "current into SENSE beside RM's, from sensors of 1 and 10 Mohm"),
+    "leak_top_a": ("LEAK_TOP_A", "current into SENSE beside RP's in the top step, from sensors of 100 and 150 Mohm"),
 }
 TABLES = {
     "offset_table": ("OFFSET_TABLE", "model_offset.txt",
@@ -43,12 +48,16 @@ TABLES = {
     "inl_lsb": ("INL_TABLE", "model_inl.txt", "RDAC tap error in LSB for codes 0 to 255"),
 }
 
-# Comparator level sweep
+# Comparator level search
 LEVEL_STEPS = 20
 CLOCK_PERIOD = 10e-6
-SETTLE_PERIODS = 2
-DECISIONS = 21
-SPANS = (1e-3, 4e-3, 20e-3)
+START_PERIODS = 5
+SETTLE_PERIODS = 0
+READ_LEAD = 1.5e-6
+RAMP_TIME = 100e-9
+SEARCH_BOUND = 10e-3
+SEARCH_TRIALS = 9
+MOST_DECISIONS = 3 * SEARCH_TRIALS
 STUCK_V = 1.0
 
 
@@ -92,7 +101,8 @@ def operating_point_deck(corner, trim, vdd):
         "",
         "* RP and the IDAC off on SENSE",
         "RENP low enp 100",
-        "RENT low ent 100",
+        "VENT ent_source 0 0",
+        "RENT ent_source ent 100",
         "XPAR vdd vt sense enp ent 0 rpar",
         "XIDAC vdd vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 0 idac",
         "XSTEER vdd iref vbp vbc x7 x6 x5 x4 x3 x2 x1 x0 low low low low low low low low low sense 0 idac_steer",
@@ -141,10 +151,23 @@ def operating_point_deck(corner, trim, vdd):
         "let rl = (v(vt) - v(sense)) / i(vsensor)",
         "let rtop = (v(ref_supply) - v(vt)) / i(vtop)",
         "",
+        "* top step, RP from VT through its own switch",
+        "alter vsell dc = 0",
+        f"alter vent dc = {vdd}",
+        f"alter rsensor resistance = {TOP_SENSORS[0]:g}",
+        "op",
+        "let drop_a = v(vt) - v(sense)",
+        "let current_a = i(vsensor)",
+        f"alter rsensor resistance = {TOP_SENSORS[1]:g}",
+        "op",
+        "let rpt = (op4.drop_a - (v(vt) - v(sense))) / (op4.current_a - i(vsensor))",
+        "let leak_top = i(vsensor) - (v(vt) - v(sense)) / rpt",
+        "",
         "* Print only after the last analysis, because ngspice's notes on stderr can split a line in the log.",
     ]
     printed = [("vdd", "op1.vdd_level"), ("rstring", "op1.rstring"), ("rp", "op1.rp"), ("ilsb", "op1.ilsb"),
-               ("rm", "op2.rm"), ("leak", "op2.leak"), ("rl", "rl"), ("rtop", "rtop")]
+               ("rm", "op2.rm"), ("leak", "op2.leak"), ("rl", "op3.rl"), ("rtop", "op3.rtop"), ("rpt", "rpt"),
+               ("leak_top", "leak_top")]
     printed += [(f"inl_{code}", f"op1.inl_{code}") for code in range(1, 256)]
     for figure, vector in printed:
         lines += [f"let bench_{figure} = {vector}", f"print bench_{figure}"]
@@ -158,14 +181,15 @@ def operating_point_deck(corner, trim, vdd):
 
 def block_parameters(figures, vdd):
     """Model parameters from the operating-point figures; every one must be there and physical."""
-    needed = ["vdd", "rstring", "rp", "ilsb", "rm", "leak", "rl", "rtop"] + [f"inl_{code}" for code in range(1, 256)]
+    needed = ["vdd", "rstring", "rp", "ilsb", "rm", "leak", "rl", "rtop", "rpt", "leak_top"]
+    needed += [f"inl_{code}" for code in range(1, 256)]
     missing = [key for key in needed if key not in figures]
     if missing:
         raise BenchError(f"the operating points printed no {', '.join(missing[:5])}")
     for key in needed:
         if not math.isfinite(figures[key]):
             raise BenchError(f"the operating points gave {key} = {figures[key]}")
-    for key in ("rstring", "rp", "ilsb", "rm", "rl"):
+    for key in ("rstring", "rp", "ilsb", "rm", "rl", "rpt"):
         if figures[key] <= 0:
             raise BenchError(f"the operating points gave {key} = {figures[key]}, not positive")
     if figures["rtop"] < 0:
@@ -179,43 +203,30 @@ def block_parameters(figures, vdd):
         "rm_ohm": figures["rm"],
         "rl_ohm": figures["rl"],
         "rp_ohm": figures["rp"],
+        "rpt_ohm": figures["rpt"],
         "ilsb_a": figures["ilsb"],
         "vcm_v": 0.9,
         "leak_a": figures["leak"],
+        "leak_top_a": figures["leak_top"],
         "inl_lsb": [0.0] + [figures[f"inl_{code}"] for code in range(1, 256)],
     }
 
 
-def level_schedule(levels, span):
-    """Sources and decision times of one pass of the level sweep.
+def search_deck(corner, trim, vdd, levels, data_file):
+    """Comparator deck whose control script searches both thresholds at each level.
 
-    At each level the input ramps from span below the reference to span above it and back,
-    with a decision every clock, so that each level gives a rising and a falling threshold.
+    Every decision serves the search that matches the latch's state before it: after a low
+    decision the next input narrows the rising threshold, after a high one the falling
+    threshold. When one search is done and the state calls for it, the input is forced to the
+    edge of the bracket to flip the latch. The first decision at each level is forced low and
+    only sets the latch, so that the latch's state after the operating point, which needs gmin
+    stepping, never reaches the table. The script writes every decision to data_file.
     """
-    segment = (SETTLE_PERIODS + 2 * DECISIONS - 1) * CLOCK_PERIOD
-    reference, signal, decisions = [(0.0, levels[0])], [(0.0, levels[0] - span)], []
-    for index, level in enumerate(levels):
-        begin = index * segment
-        first = begin + (SETTLE_PERIODS + 0.5) * CLOCK_PERIOD
-        peak = first + (DECISIONS - 1) * CLOCK_PERIOD
-        if index:
-            reference += [(begin, levels[index - 1]), (begin + 1e-6, level)]
-            signal += [(begin + 1e-6, level - span)]
-        signal += [(first, level - span), (peak, level + span), (peak + (DECISIONS - 1) * CLOCK_PERIOD, level - span),
-                   (begin + segment, level - span)]
-        for k in range(DECISIONS):
-            decisions.append((index, "rising", first + k * CLOCK_PERIOD))
-            decisions.append((index, "falling", peak + k * CLOCK_PERIOD))
-    return reference, signal, decisions, len(levels) * segment
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
-
-
-def comparator_deck(corner, trim, vdd, levels, span, data_file):
-    reference, signal, _, stop = level_schedule(levels, span)
-    lines = deck_head("oshen-ladder model, comparator threshold against input level", corner, trim) + [
+    per_level = 1 + MOST_DECISIONS
+    records = len(levels) * per_level
+    stop = (START_PERIODS + len(levels) * (SETTLE_PERIODS + per_level) + 2) * CLOCK_PERIOD
+    first_read = (START_PERIODS + 1) * CLOCK_PERIOD - READ_LEAD
+    lines = deck_head("oshen-ladder model, comparator thresholds against input level", corner, trim) + [
         "",
         "* supply and the bias chain from the hub's reference",
         "VSUP vdd 0 {vdd}",
@@ -226,12 +237,13 @@ def comparator_deck(corner, trim, vdd, levels, span, data_file):
         "RIOUT iout 0 1Meg",
         "XBIAS vbp nbias vdd 0 bias",
         "",
-        "* inputs through 1 kohm, the input ramped up and down across each level",
+        "* inputs through 1 kohm, the input set by the search below",
         "VCM cm_source 0 0.9",
         "RCM cm_source vcm 1k",
-        f"VREFERENCE reference_source 0 {pwl(reference)}",
+        f"VREFERENCE reference_source 0 pwl(0 {levels[0]:.9g} {2 * stop:.9g} {levels[0]:.9g})",
         "RREFERENCE reference_source vdac 1k",
-        f"VINPUT input_source 0 {pwl(signal)}",
+        f"VLEVEL level_source 0 pwl(0 {levels[0]:.9g} {2 * stop:.9g} {levels[0]:.9g})",
+        f"VDIFFERENCE input_source level_source pwl(0 {-SEARCH_BOUND:.9g} {2 * stop:.9g} {-SEARCH_BOUND:.9g})",
         "RINPUT input_source inp 1k",
         "VSEL sel_source 0 0",
         "RSEL sel_source selv 1k",
@@ -243,14 +255,154 @@ def comparator_deck(corner, trim, vdd, levels, span, data_file):
         "CLOAD out 0 5f",
         "",
         "* Gear integration, because trapezoidal ringing flips the set-reset latch",
-        ".options method=gear",
+        ".options method=gear klu",
         ".control",
         "set num_threads=1",
-        "save v(out) v(inp) v(vdac)",
+        "save v(out)",
+        "",
+        "* The run stops after each decision, and the sources ramp to their next values before the",
+        "* following rising clock edge. ngspice writes values into commands with six digits, so the",
+        "* level and the small difference have sources of their own.",
+        f"stop when time > {first_read:.9g}",
         f"tran 1u {stop:.9g}",
+        f"let half = {vdd / 2:.9g}",
+        f"let period = {CLOCK_PERIOD:.9g}",
+        f"let lead = {READ_LEAD:.9g}",
+        f"let ramp = {RAMP_TIME:.9g}",
+        f"let far_end = {2 * stop:.9g}",
+        f"let bound = {SEARCH_BOUND:.9g}",
+        f"let trials = {SEARCH_TRIALS}",
+        f"let most = {MOST_DECISIONS}",
+        f"let level_count = {len(levels)}",
+        f"let levels = vector({len(levels)})",
+    ]
+    lines += [f"let levels[{index}] = {level:.9g}" for index, level in enumerate(levels)]
+    lines += [
+        f"let trial = vector({records})",
+        f"let level = vector({records}) * 0 - 1",
+        f"let input = vector({records}) * 0",
+        f"let outcome = vector({records}) * 0",
+        f"let reached = vector({records}) * 0",
+        "let count = 0",
+        "let index = 0",
+        f"let slot = {START_PERIODS}",
+        "let difference = -bound",
+        "let applied = -bound",
+        "let applied_level = levels[0]",
+        "let kind = 0",
+        "let state = 0",
+        "let steps = 0",
+        "let rising = 0",
+        "let falling = 0",
+        "let rising_low = -bound",
+        "let rising_high = bound",
+        "let falling_low = -bound",
+        "let falling_high = bound",
+        "while index lt level_count",
+        "  * record the decision",
+        "  let decided = v(out)[length(v(out)) - 1] gt half",
+        "  let level[count] = index",
+        "  let input[count] = difference",
+        "  let outcome[count] = decided",
+        "  let reached[count] = time[length(time) - 1]",
+        "  let count = count + 1",
+        "",
+        "  * narrow the bracket of the search that decided",
+        "  let stuck = 0",
+        "  if kind eq 1",
+        "    if decided eq 1",
+        "      let rising_high = difference",
+        "    else",
+        "      let rising_low = difference",
+        "    end",
+        "    let rising = rising + 1",
+        "  end",
+        "  if kind eq 2",
+        "    if decided eq 1",
+        "      let falling_high = difference",
+        "    else",
+        "      let falling_low = difference",
+        "    end",
+        "    let falling = falling + 1",
+        "  end",
+        "  if kind eq 3",
+        "    if decided eq state",
+        "      let stuck = 1",
+        "    end",
+        "  end",
+        "  let state = decided",
+        "  let steps = steps + 1",
+        "",
+        "  * choose the next input, or move to the next level",
+        "  let finished = stuck",
+        "  if rising ge trials",
+        "    if falling ge trials",
+        "      let finished = 1",
+        "    end",
+        "  end",
+        "  if steps gt most",
+        "    let finished = 1",
+        "  end",
+        "  let now = time[length(time) - 1] + 20n",
+        "  let ramp_end = now + ramp",
+        "  if finished eq 1",
+        "    let index = index + 1",
+        f"    let slot = slot + {SETTLE_PERIODS + 1}",
+        "    let difference = -bound",
+        "    let kind = 0",
+        "    let steps = 0",
+        "    let rising = 0",
+        "    let falling = 0",
+        "    let rising_low = -bound",
+        "    let rising_high = bound",
+        "    let falling_low = -bound",
+        "    let falling_high = bound",
+        "    if index lt level_count",
+        "      let next_level = levels[index]",
+        "      alter @vreference[pwl] = [ 0 $&applied_level $&now $&applied_level $&ramp_end $&next_level $&far_end $&next_level ]",
+        "      alter @vlevel[pwl] = [ 0 $&applied_level $&now $&applied_level $&ramp_end $&next_level $&far_end $&next_level ]",
+        "      let applied_level = next_level",
+        "    end",
+        "  else",
+        "    let slot = slot + 1",
+        "    let kind = 3",
+        "    if state eq 0",
+        "      let difference = bound",
+        "      if rising lt trials",
+        "        let kind = 1",
+        "        let difference = (rising_low + rising_high) / 2",
+        "      end",
+        "    else",
+        "      let difference = -bound",
+        "      if falling lt trials",
+        "        let kind = 2",
+        "        let difference = (falling_low + falling_high) / 2",
+        "      end",
+        "    end",
+        "  end",
+        "",
+        "  * run to just before the clock edge that follows the next decision",
+        "  if index lt level_count",
+        "    alter @vdifference[pwl] = [ 0 $&applied $&now $&applied $&ramp_end $&difference $&far_end $&difference ]",
+        "    let applied = difference",
+        "    let read_time = (slot + 1) * period - lead",
+        "    delete all",
+        "    stop when time > $&read_time",
+        "    resume",
+        "  end",
+        "end",
+        "",
+        "* Write the decisions from a plot of their own, because the transient's time scale",
+        "* has another length.",
+        "setplot new",
+        "let trial = tran1.trial",
+        "let level = tran1.level",
+        "let input = tran1.input",
+        "let outcome = tran1.outcome",
+        "let reached = tran1.reached",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data_file} v(out) v(inp) v(vdac)",
+        f"wrdata {data_file} trial level input outcome reached",
         ".endc",
         ".end",
         "",
@@ -258,118 +410,109 @@ def comparator_deck(corner, trim, vdd, levels, span, data_file):
     return "\n".join(lines)
 
 
-def read_waveforms(path):
-    """Columns of an ngspice wrdata file with one time scale and a header."""
+def read_decisions(path):
+    """Level index, input difference and outcome of each decision that the search wrote.
+
+    Each decision must be read at least half a clock period after the one before, so that a
+    transient that ended early cannot repeat its last decision.
+    """
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error}")
-    if len(header) < 2 or header[0] != "time":
-        raise BenchError(f"{path} has no time column")
-    columns = {name: [] for name in header}
+    if header != ["trial", "trial", "level", "input", "outcome", "reached"]:
+        raise BenchError(f"{path} has the columns {header}, not those of the level search")
+    decisions = []
+    last = -math.inf
     for row in rows:
         if len(row) != len(header):
             raise BenchError(f"{path} has a line of {len(row)} fields, not {len(header)}")
         try:
-            values = [float(field) for field in row]
+            _, _, level, difference, outcome, reached = (float(field) for field in row)
         except ValueError:
             raise BenchError(f"{path} has an unreadable line: {' '.join(row)}")
-        for name, value in zip(header, values):
-            columns[name].append(value)
-    if len(columns["time"]) < 2:
-        raise BenchError(f"{path} holds no waveform")
-    return columns
+        if level < 0:
+            continue
+        if not (level == int(level) and outcome in (0.0, 1.0) and math.isfinite(difference)):
+            raise BenchError(f"{path} has an unphysical line: {' '.join(row)}")
+        if reached < last + CLOCK_PERIOD / 2:
+            raise BenchError(f"{path} has a decision read at {reached:.6g} s, too soon after {last:.6g} s")
+        last = reached
+        decisions.append((int(level), difference, outcome == 1.0))
+    if not decisions:
+        raise BenchError(f"{path} holds no decision")
+    return decisions
 
 
-def value_at(times, values, when):
-    """Linear interpolation of a waveform at one time."""
-    if not times[0] <= when <= times[-1]:
-        raise BenchError(f"the waveform ends before {when:.6g} s")
-    index = bisect.bisect_left(times, when)
-    if times[index] == when:
-        return values[index]
-    left, right = index - 1, index
-    share = (when - times[left]) / (times[right] - times[left])
-    return values[left] + share * (values[right] - values[left])
-
-
-def threshold(inputs, decisions):
-    """Input difference where the decisions change, from a ramp in either direction.
+def bracket(samples):
+    """Threshold between the highest low and the lowest high decision.
 
     Returns +inf when every decision is low and -inf when every one is high, because the
-    threshold then lies beyond the ramp.
+    threshold then lies beyond the search's bracket.
     """
-    if len(inputs) != len(decisions) or len(inputs) < 2:
-        raise BenchError("a level needs at least two decisions with their inputs")
-    lows = sum(1 for decision in decisions if not decision)
-    if lows == len(decisions):
+    lows = [difference for difference, high in samples if not high]
+    highs = [difference for difference, high in samples if high]
+    if not highs:
         return math.inf
-    if lows == 0:
+    if not lows:
         return -math.inf
-    step = (max(inputs) - min(inputs)) / (len(inputs) - 1)
-    return min(inputs) + (lows - 0.5) * step
+    low, high = max(lows), min(highs)
+    if low >= high:
+        raise BenchError(f"the comparator decided low at {low * 1e3:.4f} mV and high at {high * 1e3:.4f} mV")
+    return (low + high) / 2
 
 
-def level_thresholds(columns, vdd, levels, span):
-    """Rising and falling threshold at each level of one sweep pass, infinite where a ramp missed it."""
-    _, _, decisions, _ = level_schedule(levels, span)
-    for name in ("v(out)", "v(inp)", "v(vdac)"):
-        if name not in columns:
-            raise BenchError(f"the level sweep wrote no {name}")
-    times = columns["time"]
-    grouped = {(index, direction): ([], []) for index in range(len(levels)) for direction in ("rising", "falling")}
-    for index, direction, edge in decisions:
-        before = edge - 50e-9
-        difference = value_at(times, columns["v(inp)"], before) - value_at(times, columns["v(vdac)"], before)
-        held = value_at(times, columns["v(out)"], edge + CLOCK_PERIOD / 2 - 100e-9) > 0.5 * vdd
-        grouped[index, direction][0].append(difference)
-        grouped[index, direction][1].append(held)
-    return [(threshold(*grouped[index, "rising"]), threshold(*grouped[index, "falling"]))
-            for index in range(len(levels))]
+def level_thresholds(decisions, count):
+    """Rising and falling threshold at each level from the decisions of the search.
+
+    A decision belongs to the rising threshold when the one before it at the same level was
+    low, and to the falling threshold when it was high. The first decision at each level only
+    sets the latch. A level whose latch never left one state gives that state's threshold for
+    both directions.
+    """
+    found = []
+    for index in range(count):
+        chain = [(difference, high) for level, difference, high in decisions if level == index]
+        if len(chain) < 2:
+            raise BenchError(f"the level search made {len(chain)} decisions at level {index}")
+        rising = [sample for before, sample in zip(chain, chain[1:]) if not before[1]]
+        falling = [sample for before, sample in zip(chain, chain[1:]) if before[1]]
+        if not rising and not falling:
+            raise BenchError(f"the level search left no decision at level {index}")
+        rising_threshold = bracket(rising) if rising else -math.inf
+        falling_threshold = bracket(falling) if falling else math.inf
+        found.append((rising_threshold, falling_threshold))
+    if any(level >= count for level, _, _ in decisions):
+        raise BenchError(f"the level search wrote decisions beyond its {count} levels")
+    return found
 
 
 def offset_row(level, rising, falling):
     """Offset and hysteresis at one level from its two thresholds.
 
-    A comparator that gives one answer over both ramps is modelled as stuck at that answer.
+    A comparator that gives one answer over the whole bracket is modelled as stuck at that answer.
     """
     if math.isfinite(rising) and math.isfinite(falling):
         return [level, (rising + falling) / 2, (rising - falling) / 2]
     if rising == falling:
         return [level, math.copysign(STUCK_V, rising), 0.0]
-    raise BenchError(f"the comparator at {level:.3f} V turned on one ramp only ({rising}, {falling})")
+    raise BenchError(f"the comparator at {level:.3f} V turned in one direction only ({rising}, {falling})")
 
 
 def comparator_offsets(corner, trim, vdd, levels, tag):
-    """Offset table over levels, with wider ramps where a narrower one saw no threshold."""
-    found = [(math.inf, math.inf)] * len(levels)
-    missed = list(range(len(levels)))
-    for number, span in enumerate(SPANS):
-        if not missed:
-            break
-        if number:
-            print(f"no threshold within {SPANS[number - 1] * 1e3:g} mV at {len(missed)} levels,"
-                  f" ramping {span * 1e3:g} mV", flush=True)
-        passed = run_level_sweep(corner, trim, vdd, [levels[index] for index in missed], span,
-                                 f"{tag}_levels_{number + 1}")
-        for index, pair in zip(missed, passed):
-            found[index] = pair
-        missed = [index for index in missed if not all(math.isfinite(value) for value in found[index])]
-    table = [offset_row(level, *pair) for level, pair in zip(levels, found)]
+    """Offset table over levels from one search run."""
+    name = f"{tag}_levels"
+    data_file = name + ".data"
+    channel.run_deck(corner.folder, name, search_deck(corner, trim, vdd, levels, data_file))
+    decisions = read_decisions(os.path.join(corner.folder, data_file))
+    print(f"{name}: {len(decisions)} decisions at {len(levels)} levels", flush=True)
+    table = [offset_row(level, *pair) for level, pair in zip(levels, level_thresholds(decisions, len(levels)))]
     for level, offset, _ in table:
         if abs(offset) == STUCK_V:
-            print(f"the comparator gives one answer over the widest ramp at {level:.3f} V", flush=True)
+            print(f"the comparator gives one answer over the whole bracket at {level:.3f} V", flush=True)
     return table
-
-
-def run_level_sweep(corner, trim, vdd, levels, span, name):
-    data_file = name + ".data"
-    deck = comparator_deck(corner, trim, vdd, levels, span, data_file)
-    channel.run_deck(corner.folder, name, deck)
-    columns = read_waveforms(os.path.join(corner.folder, data_file))
-    return level_thresholds(columns, vdd, levels, span)
 
 
 def sweep_levels(parameters, values=None):
@@ -395,7 +538,9 @@ def expected_sense(rsense, parameters):
     coarse = range_map.divider_code(rsense, parameters["rm_ohm"])
     if coarse <= range_map.LOW_LIMIT:
         return vdd * rsense / (rsense + parameters["rl_ohm"])
-    if range_map.HIGH_START <= coarse < range_map.TOP_START:
+    if coarse >= range_map.TOP_START:
+        return vdd * rsense / (rsense + parameters["rpt_ohm"])
+    if coarse >= range_map.HIGH_START:
         return parameters["vcm_v"]
     return vdd * rsense / (rsense + parameters["rm_ohm"])
 
@@ -486,7 +631,7 @@ def run_model(folder, values):
     if len(results) != len(values):
         raise BenchError(f"the model gave {len(results)} results for {len(values)} sensors")
     for value, result in zip(values, results):
-        if abs(result[0] / value - 1) > 1e-6:
+        if abs(result[0] - value) > 1e-6 * max(value, 1.0):
             raise BenchError(f"the model answered {result[0]} ohm for {value} ohm")
     return [result[1:] for result in results]
 
@@ -500,16 +645,22 @@ def worst_code_error(transistor, model):
 
 
 def sweep_values():
+    """50 sensors a decade over the sweep, with the stretch row's sensor among them."""
     count = int(math.floor(SWEEP_PER_DECADE * math.log10(SWEEP_LAST / SWEEP_FIRST) + 1e-9))
     values = [SWEEP_FIRST * 10 ** (k / SWEEP_PER_DECADE) for k in range(count + 1)]
     if values[-1] < SWEEP_LAST * (1 - 1e-9):
         values.append(SWEEP_LAST)
+    if not any(abs(value / STRETCH_OHM - 1) < 1e-9 for value in values):
+        bisect.insort(values, STRETCH_OHM)
     return values
 
 
-def decade_of(value):
+def decade_of(value, last=SWEEP_LAST):
     """Lower edge of the decade that holds a value; the sweep's end stays in the last decade."""
-    return 10 ** math.floor(math.log10(value) + 1e-9)
+    exponent = math.floor(math.log10(value) + 1e-9)
+    if abs(value / last - 1) < 1e-9 and abs(value / 10 ** exponent - 1) < 1e-9:
+        exponent -= 1
+    return 10 ** exponent
 
 
 def worst_errors(points, low=SPEC_LOW, high=SPEC_HIGH):
@@ -558,23 +709,42 @@ def mode_model(corner, logic):
         print(f"model_code_{label} = {model_code}")
     print(f"rm_ohm = {parameters['rm_ohm']:.7g}")
     print(f"rl_ohm = {parameters['rl_ohm']:.7g}")
+    print(f"rpt_ohm = {parameters['rpt_ohm']:.7g}")
     print(f"worst_offset_mv = {max(abs(row[1]) for row in parameters['offset_table']) * 1e3:.4g}")
     print(f"worst_hysteresis_mv = {max(abs(row[2]) for row in parameters['offset_table']) * 1e3:.4g}")
     print(f"code_error_lsb = {worst_code_error(transistor, model_codes)}")
 
 
-def mode_sweep(corner, logic):
-    corner_parameters = extract(corner, trim=False)
+def trimmed_model(corner, values=None):
+    """Model inputs at the corner and at the trim condition; returns the trim code, the gain and
+    the corner's parameters."""
+    corner_parameters = extract(corner, trim=False, values=values)
     trim_parameters = extract(corner, trim=True, values=[channel.TRIM_OHM])
     trim_folder = os.path.join(corner.folder, "trim")
     write_model_inputs(corner.folder, corner_parameters)
     write_model_inputs(trim_folder, trim_parameters)
-
-    # One trim, then the whole range at the corner
     trim_flag, trim_code, _ = run_model(trim_folder, [channel.TRIM_OHM])[0]
-    gain = trim_gain(trim_flag, trim_code)
+    return trim_code, trim_gain(trim_flag, trim_code), corner_parameters
+
+
+def mode_spot(corner, logic):
+    trim_code, gain, _ = trimmed_model(corner, SPOT_VALUES)
+    rows = sweep_errors(SPOT_VALUES, run_model(corner.folder, SPOT_VALUES), gain)
+    print(f"trim_code = {trim_code}")
+    print(f"gain = {gain:.5f}")
+    for value, flag, code, _, error in rows:
+        print(f"{format_ohm(value)}: flag {flag} code {code}", flush=True)
+        print(f"error_pct_{format_ohm(value)} = {error:.3f}")
+    print(f"worst_error_pct = {max(abs(row[4]) for row in rows):.3f}")
+
+
+def mode_sweep(corner, logic):
+    # One trim, then the whole range at the corner
+    trim_code, gain, parameters = trimmed_model(corner)
     values = sweep_values()
     rows = sweep_errors(values, run_model(corner.folder, values), gain)
+    (short_flag, short_code, _), (open_flag, open_code, _) = run_model(corner.folder, [0.0, channel.OPEN_OHM])
+    stretch = [row[4] for row in rows if abs(row[0] / STRETCH_OHM - 1) < 1e-9]
 
     with open(os.path.join(corner.folder, "sweep.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -590,13 +760,20 @@ def mode_sweep(corner, logic):
 
     print(f"trim_code = {trim_code}")
     print(f"gain = {gain:.5f}")
+    print(f"rpt_ohm = {parameters['rpt_ohm']:.7g}")
+    print(f"leak_top_na = {parameters['leak_top_a'] * 1e9:.4g}")
     for edge in sorted(decades):
         print(f"worst_pct_from_{format_ohm(edge)} = {abs(decades[edge][1]):.3f}")
+    print(f"stretch_error_pct = {stretch[0]:.3f}")
+    print(f"short_flag = {short_flag}")
+    print(f"short_code = {short_code}")
+    print(f"open_flag = {open_flag}")
+    print(f"open_code = {open_code}")
     print(f"worst_at_ohm = {worst_at:.6g}")
     print(f"worst_error_pct = {worst:.3f}")
 
 
-MODES = {"model": mode_model, "sweep": mode_sweep}
+MODES = {"model": mode_model, "sweep": mode_sweep, "spot": mode_spot}
 
 
 def main(argv):

@@ -8,6 +8,7 @@ import sys
 
 SWEEP_FIELDS = ["rsense_ohm", "flag", "code", "estimate_ohm", "error_pct"]
 DECADE_FIELDS = ["decade_ohm", "worst_error_pct", "at_ohm"]
+STRETCH_OHM = 112.5e6
 
 
 def corner_file(folder, corner, name):
@@ -52,6 +53,17 @@ def decade_table(decades):
     return table
 
 
+def stretch_rows(sweeps):
+    """Flag, code and error of the stretch row's sensor at each corner."""
+    rows = []
+    for corner, sweep in sweeps.items():
+        match = [row for row in sweep if abs(row["rsense_ohm"] / STRETCH_OHM - 1) < 1e-5]
+        if len(match) != 1:
+            raise ValueError(f"corner {corner} has {len(match)} rows for {STRETCH_OHM:g} ohm")
+        rows.append([corner, int(match[0]["flag"]), int(match[0]["code"]), match[0]["error_pct"]])
+    return rows
+
+
 def main(argv):
     if len(argv) < 3:
         print("usage: sweep_table.py FOLDER CORNER...", file=sys.stderr)
@@ -61,6 +73,7 @@ def main(argv):
         sweeps = {corner: read_rows(corner_file(folder, corner, "sweep.csv"), SWEEP_FIELDS) for corner in corners}
         decades = {corner: read_rows(corner_file(folder, corner, "decades.csv"), DECADE_FIELDS) for corner in corners}
         table = decade_table(decades)
+        stretch = stretch_rows(sweeps)
     except (OSError, ValueError) as error:
         print(f"sweep_table.py: {error}", file=sys.stderr)
         return 1
@@ -81,6 +94,9 @@ def main(argv):
     print(f"{'decade from':>12} {'corner':>6} {'worst %':>9} {'at ohm':>10}  worst corner")
     for edge, corner, error, at, worst in table:
         print(f"{edge:>12} {corner:>6} {error:>9} {at:>10}  {worst}")
+    print(f"{STRETCH_OHM / 1e6:g} Mohm, against 10% of the stretch row:")
+    for corner, flag, code, error in stretch:
+        print(f"{corner:>6} flag {flag} code {code:>3} {error:9.3f} %")
     print(f"wrote {os.path.join(folder, 'sweep.csv')} and {os.path.join(folder, 'decades.csv')}")
     return 0
 

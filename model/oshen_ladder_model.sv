@@ -15,6 +15,7 @@ module oshen_ladder_model #(
     parameter real   ILSB_A       = 7.9999e-9,
     parameter real   VCM_V        = 0.9,
     parameter real   LEAK_A       = 0.0,        // off-switch leakage into SENSE
+    parameter real   LEAK_TOP_A   = 0.0,        // the same with RM off and RP's VT switch on
     parameter real   OFFSET_V     = 0.0,        // comparator offset where no table is given
     parameter real   HYSTERESIS_V = 0.0,        // half the band in which the latch repeats its last decision
     parameter string OFFSET_TABLE = "",         // lines of "level_v offset_v hysteresis_v", levels rising
@@ -131,19 +132,20 @@ module oshen_ladder_model #(
         return inl[code];
     endfunction
 
-    real g_ref, g_ground, i_dac, load, vt, sense, vdac, reference;
+    real g_ref, g_ground, i_dac, leak, load, vt, sense, vdac, reference;
 
     // Divider and IDAC into SENSE
     always @* begin
         g_ref    = (selm ? 1.0 / RM_OHM : 0.0) + (sell ? 1.0 / RL_OHM : 0.0) + (ent ? 1.0 / RPT_OHM : 0.0);
         g_ground = conductance(rsense) + (enp ? 1.0 / RP_OHM : 0.0);
         i_dac    = eni ? b * ILSB_A : 0.0;
+        leak     = ent ? LEAK_TOP_A : LEAK_A;
 
         load = 1.0 / (1.0 / RSTRING_OHM + series(g_ref, g_ground));
         vt   = enr ? VDD_V * load / (load + RTOP_OHM) : 0.0;
 
         if (g_ref + g_ground > 0.0)
-            sense = (g_ref * vt + i_dac + LEAK_A) / (g_ref + g_ground);
+            sense = (g_ref * vt + i_dac + leak) / (g_ref + g_ground);
         else
             sense = VDD_V;
 

@@ -28,7 +28,8 @@ def nominal_parameters(offset_v=0.0, hysteresis_v=0.0):
     return {
         "corner": "nominal", "vdd_v": 1.8, "rtop_ohm": 0.0, "rstring_ohm": 1.0e6,
         "rm_ohm": range_map.RM_OHM, "rl_ohm": range_map.RL_OHM, "rp_ohm": range_map.RP_OHM,
-        "ilsb_a": range_map.ILSB_A, "vcm_v": range_map.VCM_V, "leak_a": 0.0,
+        "rpt_ohm": range_map.RPT_OHM, "ilsb_a": range_map.ILSB_A, "vcm_v": range_map.VCM_V,
+        "leak_a": 0.0, "leak_top_a": 0.0,
         "offset_table": [[0.0, offset_v, hysteresis_v], [1.8, offset_v, hysteresis_v]], "inl_lsb": [0.0] * 256,
     }
 
@@ -36,15 +37,17 @@ def nominal_parameters(offset_v=0.0, hysteresis_v=0.0):
 class BlockParameters(unittest.TestCase):
     def test_sample_log(self):
         parameters = model.block_parameters(channel.parse_figures(read_case("model_blocks_tt.log")), 1.8)
-        self.assertAlmostEqual(parameters["rm_ohm"], 1.0010453168e6, places=3)
-        self.assertAlmostEqual(parameters["rl_ohm"], 1.0078373601e4, places=6)
-        self.assertAlmostEqual(parameters["rp_ohm"], 1.0242921292e7, places=2)
-        self.assertAlmostEqual(parameters["ilsb_a"] * 1e9, 7.9991014780, places=8)
-        self.assertAlmostEqual(parameters["leak_a"] * 1e12, -1.777913269, places=6)
-        self.assertAlmostEqual(parameters["rtop_ohm"], 163.46488882, places=6)
+        self.assertAlmostEqual(parameters["rm_ohm"], 1.0010443148e6, places=3)
+        self.assertAlmostEqual(parameters["rl_ohm"], 1.0078373500e4, places=6)
+        self.assertAlmostEqual(parameters["rp_ohm"], 1.0242921338e7, places=2)
+        self.assertAlmostEqual(parameters["rpt_ohm"], 1.0245392192e7, places=2)
+        self.assertAlmostEqual(parameters["ilsb_a"] * 1e9, 7.9991014792, places=8)
+        self.assertAlmostEqual(parameters["leak_a"] * 1e12, -1.774668549, places=6)
+        self.assertAlmostEqual(parameters["leak_top_a"] * 1e12, 0.038685850972, places=9)
+        self.assertAlmostEqual(parameters["rtop_ohm"], 163.46489197, places=6)
         self.assertEqual(len(parameters["inl_lsb"]), 256)
         self.assertEqual(parameters["inl_lsb"][0], 0.0)
-        self.assertAlmostEqual(parameters["inl_lsb"][255], 7.2230960484e-06, places=12)
+        self.assertAlmostEqual(parameters["inl_lsb"][255], 7.2222046867e-06, places=12)
 
     def test_garbled_line_fails(self):
         with self.assertRaises(channel.BenchError):
@@ -65,35 +68,120 @@ class BlockParameters(unittest.TestCase):
             model.block_parameters(figures, 1.8)
 
     def test_negative_resistance_fails(self):
-        figures = channel.parse_figures(read_case("model_blocks_tt.log"))
-        figures["rl"] = -figures["rl"]
+        for key in ("rl", "rpt"):
+            figures = channel.parse_figures(read_case("model_blocks_tt.log"))
+            figures[key] = -figures[key]
+            with self.assertRaises(channel.BenchError, msg=key):
+                model.block_parameters(figures, 1.8)
+
+    def test_missing_top_step_fails(self):
+        for key in ("rpt", "leak_top"):
+            figures = channel.parse_figures(read_case("model_blocks_tt.log"))
+            del figures[key]
+            with self.assertRaises(channel.BenchError, msg=key):
+                model.block_parameters(figures, 1.8)
+
+    def test_top_step_in_deck(self):
+        corner = channel.Corner({"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+                                 "SIGNOFF_DIR": "run", "SIGNOFF_VDD": "1.8"})
+        deck = model.operating_point_deck(corner, False, 1.8)
+        self.assertIn("alter vent dc = 1.8", deck)
+        self.assertIn("alter rsensor resistance = 1e+08", deck)
+        self.assertIn("alter rsensor resistance = 1.5e+08", deck)
+        self.assertLess(deck.index("alter vsell dc = 0"), deck.index("alter vent dc = 1.8"))
+
+
+def search(levels, offsets, hysteresis, bound=model.SEARCH_BOUND, trials=model.SEARCH_TRIALS):
+    """Decisions that the deck's search makes on a comparator with a given offset and hysteresis."""
+    decisions = []
+    for index, (offset, band) in enumerate(zip(offsets, hysteresis)):
+        low, high = {False: -bound, True: -bound}, {False: bound, True: bound}
+        counts = {False: 0, True: 0}
+        state, difference, kind = False, -bound, "start"
+        for _ in range(1 + model.MOST_DECISIONS):
+            decided = difference > (offset - band if state else offset + band)
+            decisions.append((index, difference, decided))
+            stuck = kind == "force" and decided == state
+            if kind in (False, True):
+                (high if decided else low)[kind] = difference
+                counts[kind] += 1
+            state = decided
+            if stuck or (counts[False] >= trials and counts[True] >= trials):
+                break
+            if counts[state] < trials:
+                kind, difference = state, (low[state] + high[state]) / 2
+            else:
+                kind, difference = "force", -bound if state else bound
+    return decisions
+
+
+class LevelSearch(unittest.TestCase):
+    def test_bracket_known(self):
+        samples = [(-1e-3, False), (0.2e-3, True), (0.1e-3, False), (0.6e-3, True)]
+        for order in (samples, samples[::-1]):
+            self.assertAlmostEqual(model.bracket(order), 0.15e-3, places=12)
+
+    def test_bracket_beyond(self):
+        self.assertEqual(model.bracket([(0.0, False), (0.01, False)]), math.inf)
+        self.assertEqual(model.bracket([(0.0, True), (-0.01, True)]), -math.inf)
+
+    def test_bracket_not_monotonic_fails(self):
         with self.assertRaises(channel.BenchError):
-            model.block_parameters(figures, 1.8)
+            model.bracket([(0.3e-3, False), (0.1e-3, True)])
 
+    def test_offsets_and_signs(self):
+        # Rising thresholds at offset + hysteresis, falling ones at offset - hysteresis
+        offsets = [0.55e-3, -0.7e-3, 3e-3]
+        hysteresis = [0.3e-3, 0.0, -0.1e-3]
+        found = model.level_thresholds(search([0.0, 0.9, 1.8], offsets, hysteresis), 3)
+        resolution = 2 * model.SEARCH_BOUND / 2 ** model.SEARCH_TRIALS
+        for (rising, falling), offset, band in zip(found, offsets, hysteresis):
+            self.assertAlmostEqual(rising, offset + band, delta=resolution)
+            self.assertAlmostEqual(falling, offset - band, delta=resolution)
+        row = model.offset_row(0.0, *found[0])
+        self.assertAlmostEqual(row[1], 0.55e-3, delta=resolution)
+        self.assertAlmostEqual(row[2], 0.3e-3, delta=resolution)
 
-class Threshold(unittest.TestCase):
-    inputs = [(-2.0 + 0.2 * k) * 1e-3 for k in range(21)]
+    def test_dozen_decisions_each(self):
+        decisions = search([0.9], [0.2e-3], [0.05e-3])
+        self.assertLessEqual(len(decisions), 2 * model.SEARCH_TRIALS + 6)
 
-    def test_known_threshold(self):
-        decisions = [value > 0.05e-3 for value in self.inputs]
-        self.assertAlmostEqual(model.threshold(self.inputs, decisions), 0.1e-3, places=9)
+    def test_stuck_level(self):
+        for offset, sign in ((0.5, 1), (-0.5, -1)):
+            found = model.level_thresholds(search([1.8], [offset], [0.0]), 1)
+            self.assertEqual(found[0], (sign * math.inf, sign * math.inf))
+            self.assertEqual(model.offset_row(1.8, *found[0]), [1.8, sign * model.STUCK_V, 0.0])
 
-    def test_negative_threshold(self):
-        decisions = [value > -0.75e-3 for value in self.inputs]
-        self.assertAlmostEqual(model.threshold(self.inputs, decisions), -0.7e-3, places=9)
+    def test_order_of_levels(self):
+        decisions = search([0.0, 0.9], [0.4e-3, -0.4e-3], [0.0, 0.0])
+        found = model.level_thresholds([item for item in decisions if item[0] == 1]
+                                       + [item for item in decisions if item[0] == 0], 2)
+        self.assertGreater(found[0][0], 0.3e-3)
+        self.assertLess(found[1][0], -0.3e-3)
 
-    def test_falling_ramp(self):
-        inputs = self.inputs[::-1]
-        decisions = [value > -0.35e-3 for value in inputs]
-        self.assertAlmostEqual(model.threshold(inputs, decisions), -0.3e-3, places=9)
+    def test_recorded_search(self):
+        # Levels 0.81, 0.9 and 0.99 V at tt; 0.99 V reads +0.020 mV rising and -0.137 mV falling
+        decisions = model.read_decisions(os.path.join(CASES, "levels_search_tt.data"))
+        self.assertEqual(len(decisions), 58)
+        self.assertEqual(decisions[0], (0, -model.SEARCH_BOUND, False))
+        found = model.level_thresholds(decisions, 3)
+        self.assertAlmostEqual(found[1][0], 0.0977e-3, delta=0.001e-3)
+        self.assertAlmostEqual(found[1][1], -0.0977e-3, delta=0.001e-3)
+        self.assertAlmostEqual(found[2][0], 0.0195e-3, delta=0.001e-3)
+        self.assertAlmostEqual(found[2][1], -0.1367e-3, delta=0.001e-3)
+        counts = [sum(1 for level, _, _ in decisions if level == index) for index in range(3)]
+        self.assertLessEqual(max(counts), 1 + model.MOST_DECISIONS)
+        self.assertLessEqual(sum(counts) / 3, 2 * model.SEARCH_TRIALS + 7)
 
-    def test_beyond_the_ramp(self):
-        self.assertEqual(model.threshold(self.inputs, [False] * 21), math.inf)
-        self.assertEqual(model.threshold(self.inputs, [True] * 21), -math.inf)
-
-    def test_unequal_lengths_fail(self):
+    def test_missing_level_fails(self):
         with self.assertRaises(channel.BenchError):
-            model.threshold(self.inputs, [True] * 20)
+            model.level_thresholds(search([0.9], [0.0], [0.0]), 2)
+
+    def test_garbled_decisions_fail(self):
+        for name in ("levels_garbled.data", "levels_search_garbled.data", "levels_search_stalled.data",
+                     "no_such.data"):
+            with self.assertRaises(channel.BenchError, msg=name):
+                model.read_decisions(os.path.join(CASES, name))
 
 
 class OffsetRow(unittest.TestCase):
@@ -121,8 +209,9 @@ class Levels(unittest.TestCase):
 
     def test_levels_by_step(self):
         parameters = nominal_parameters()
-        # 1 Mohm against RM, 100 kohm against RL, 31.6 Mohm against VCM, 100 ohm at the bottom
-        for value, centre in ((1e6, 0.9), (100e3, 1.62), (31.6e6, 0.9), (1e3, 0.18)):
+        # 1 Mohm against RM, 100 kohm against RL, 31.6 Mohm against VCM, 100 ohm at the bottom,
+        # 112.5 Mohm against RP from VT
+        for value, centre in ((1e6, 0.9), (100e3, 1.62), (31.6e6, 0.9), (1e3, 0.18), (112.5e6, 1.62)):
             levels = model.sweep_levels(parameters, [value])
             self.assertEqual(len(levels), 3, msg=value)
             self.assertAlmostEqual(levels[1], centre, msg=value)
@@ -132,72 +221,15 @@ class Levels(unittest.TestCase):
     def test_sense_known(self):
         self.assertAlmostEqual(model.expected_sense(1e6, nominal_parameters()), 1.8 * 1e6 / 2.0011e6)
 
-
-class LevelSweep(unittest.TestCase):
-    def fake_waveforms(self, levels, offsets, hysteresis, vdd=1.8):
-        """What a comparator with a given offset and hysteresis at each level would write."""
-        reference, signal, decisions, stop = model.level_schedule(levels, model.SPANS[0])
-
-        def source(points, when):
-            for (t0, v0), (t1, v1) in zip(points, points[1:]):
-                if t0 <= when <= t1:
-                    return v0 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
-            return points[-1][1]
-
-        edges = sorted((edge, index) for index, _, edge in decisions)
-        outputs, last = [], False
-        for edge, index in edges:
-            limit = offsets[index] - hysteresis[index] if last else offsets[index] + hysteresis[index]
-            last = source(signal, edge) - source(reference, edge) > limit
-            outputs.append((edge, last))
-        columns = {"time": [], "v(out)": [], "v(inp)": [], "v(vdac)": []}
-        steps = int(stop / 0.25e-6)
-        for k in range(steps + 1):
-            when = k * 0.25e-6
-            out = 0.0
-            for edge, decision in outputs:
-                if edge >= when:
-                    break
-                out = vdd if decision else 0.0
-            columns["time"].append(when)
-            columns["v(out)"].append(out)
-            columns["v(inp)"].append(source(signal, when))
-            columns["v(vdac)"].append(source(reference, when))
-        return columns
-
-    def test_offsets_and_signs(self):
-        levels = [0.0, 0.9, 1.8]
-        offsets = [0.55e-3, -0.7e-3, 3e-3]
-        hysteresis = [0.3e-3, 0.0, 0.0]
-        columns = self.fake_waveforms(levels, offsets, hysteresis)
-        found = model.level_thresholds(columns, 1.8, levels, model.SPANS[0])
-        self.assertAlmostEqual(found[0][0], 0.85e-3, delta=0.1e-3)
-        self.assertAlmostEqual(found[0][1], 0.25e-3, delta=0.1e-3)
-        self.assertAlmostEqual(found[1][0], -0.7e-3, delta=0.1e-3)
-        self.assertAlmostEqual(found[1][1], -0.7e-3, delta=0.1e-3)
-        self.assertEqual(found[2], (math.inf, math.inf))
-        row = model.offset_row(levels[0], *found[0])
-        self.assertAlmostEqual(row[1], 0.55e-3, delta=0.1e-3)
-        self.assertAlmostEqual(row[2], 0.3e-3, delta=0.1e-3)
-
-    def test_missing_column_fails(self):
-        columns = self.fake_waveforms([0.9], [0.0], [0.0])
-        del columns["v(vdac)"]
-        with self.assertRaises(channel.BenchError):
-            model.level_thresholds(columns, 1.8, [0.9], model.SPANS[0])
-
-    def test_garbled_waveform_fails(self):
-        with self.assertRaises(channel.BenchError):
-            model.read_waveforms(os.path.join(CASES, "levels_garbled.data"))
-
-    def test_missing_waveform_fails(self):
-        with self.assertRaises(channel.BenchError):
-            model.read_waveforms(os.path.join(CASES, "no_such.data"))
-
-    def test_short_waveform_fails(self):
-        columns = self.fake_waveforms([0.9], [0.0], [0.0])
-        with self.assertRaises(channel.BenchError):
-            model.level_thresholds(columns, 1.8, [0.9, 1.0], model.SPANS[0])
+    def test_sense_in_top_step(self):
+        parameters = nominal_parameters()
+        parameters["rpt_ohm"] = 12e6
+        self.assertAlmostEqual(model.expected_sense(300e6, parameters), 1.8 * 300 / 312)
+        self.assertAlmostEqual(model.expected_sense(40e6, parameters), 0.9)
+        levels = model.sweep_levels(parameters, [1e9])
+        self.assertEqual(len(levels), 2)
+        self.assertAlmostEqual(levels[0], 1.71)
+        self.assertAlmostEqual(levels[1], 1.8)
 
 
 class Codes(unittest.TestCase):
@@ -228,9 +260,19 @@ class Sweep(unittest.TestCase):
         values = model.sweep_values()
         self.assertEqual(values[0], 100.0)
         self.assertAlmostEqual(values[50], 1000.0)
-        self.assertAlmostEqual(values[-1], 112.5e6)
+        self.assertAlmostEqual(values[-1], 1e9)
         self.assertAlmostEqual(values[1] / values[0], 10 ** 0.02)
-        self.assertEqual(len(values), 304)
+        self.assertIn(112.5e6, values)
+        self.assertEqual(values, sorted(values))
+        self.assertEqual(len(values), 352)
+
+    def test_decades(self):
+        self.assertEqual(model.decade_of(1e9), 1e8)
+        self.assertEqual(model.decade_of(999e6), 1e8)
+        self.assertEqual(model.decade_of(112.5e6), 1e8)
+        self.assertEqual(model.decade_of(1e8), 1e8)
+        self.assertEqual(model.decade_of(1000.0), 1e3)
+        self.assertEqual(model.decade_of(999.0), 1e2)
 
     def test_worst_both_orders(self):
         points = [(500, -9.0), (1e3, 2.0), (5e3, -3.0), (2e4, 2.5), (1e7, 1.0), (2e7, 50.0)]
@@ -289,6 +331,37 @@ class ModelRun(unittest.TestCase):
         results = model.run_model(self.folder, self.values)
         self.assertEqual([result[:2] for result in results], [range_map.ideal(value) for value in self.values])
         self.assertEqual([result[2] for result in results], [16, 16, 8, 8, 16])
+
+    def test_top_step_codes(self):
+        values = [70e6, 112.5e6, 1e9]
+        model.write_model_inputs(self.folder, nominal_parameters())
+        results = model.run_model(self.folder, values)
+        self.assertEqual([result[:2] for result in results], [range_map.ideal(value) for value in values])
+        self.assertEqual([result[0] for result in results], [6, 6, 6])
+        self.assertLess(results[2][1], 255)
+
+    def test_short_and_open(self):
+        model.write_model_inputs(self.folder, nominal_parameters())
+        self.assertEqual([result[:2] for result in model.run_model(self.folder, [0.0, 1e12])], [(7, 0), (6, 255)])
+
+    def test_top_step_leak(self):
+        # 1 nA out of SENSE costs an open sensor 10 mV behind RP and 1 mV behind RM, where one code is 7 mV
+        parameters = nominal_parameters()
+        parameters["leak_top_a"] = -1e-9
+        model.write_model_inputs(self.folder, parameters)
+        self.assertEqual(model.run_model(self.folder, [1e12])[0][:2], (6, 254))
+        parameters = nominal_parameters()
+        parameters["leak_a"] = -1e-9
+        model.write_model_inputs(self.folder, parameters)
+        self.assertEqual(model.run_model(self.folder, [1e12])[0][:2], (6, 255))
+
+    def test_rpt_sets_top_codes(self):
+        # 112.5 Mohm reads code 234 against 10.24 Mohm and 231 against 12 Mohm
+        parameters = nominal_parameters()
+        parameters["rpt_ohm"] = 12e6
+        model.write_model_inputs(self.folder, parameters)
+        self.assertEqual(model.run_model(self.folder, [112.5e6])[0][:2], (6, range_map.divider_code(112.5e6, 12e6)))
+        self.assertNotEqual(range_map.divider_code(112.5e6, 12e6), range_map.ideal(112.5e6)[1])
 
     def test_offset_sign(self):
         # 316 kohm sits 0.42 LSB (2.9 mV) above the tap of code 61
@@ -351,12 +424,22 @@ class SweepTable(unittest.TestCase):
         with self.assertRaises(ValueError):
             sweep_table.read_rows(os.path.join(CASES, "sweep_tt.csv"), sweep_table.DECADE_FIELDS)
 
+    def test_stretch_rows(self):
+        sweeps = {corner: sweep_table.read_rows(os.path.join(CASES, f"sweep_top_{corner}.csv"), sweep_table.SWEEP_FIELDS)
+                  for corner in ("tt", "fast")}
+        self.assertEqual(sweep_table.stretch_rows(sweeps), [["tt", 6, 234, 0.005], ["fast", 6, 236, -4.8889]])
+
+    def test_missing_stretch_fails(self):
+        sweeps = {"tt": sweep_table.read_rows(os.path.join(CASES, "sweep_tt.csv"), sweep_table.SWEEP_FIELDS)}
+        with self.assertRaises(ValueError):
+            sweep_table.stretch_rows(sweeps)
+
     def test_missing_corner_fails(self):
         folder = tempfile.mkdtemp(prefix="sweep_table_test_")
         try:
             place = os.path.join(folder, "tt", "spec", "model_sweep", "tt")
             os.makedirs(place)
-            shutil.copy(os.path.join(CASES, "sweep_tt.csv"), os.path.join(place, "sweep.csv"))
+            shutil.copy(os.path.join(CASES, "sweep_top_tt.csv"), os.path.join(place, "sweep.csv"))
             shutil.copy(os.path.join(CASES, "decades_tt.csv"), os.path.join(place, "decades.csv"))
             self.assertEqual(sweep_table.main(["sweep_table.py", folder, "tt"]), 0)
             with open(os.path.join(folder, "sweep.csv"), newline="") as handle:
