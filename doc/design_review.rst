@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases on paper. A second reading of the plan and the specification added cases 11 to 13. A later change to the plan (wider RDAC segments, RL and RM split into more units, a NOR set-reset latch behind inverters in the comparator, and device bypass in the channel benches) was reviewed the same way, with the specification and the changed plan only, and added cases 14 to 19. The table keeps each finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where no run covers a finding yet, the table says so.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases on paper. A second reading of the plan and the specification added cases 11 to 13. A later change to the plan (wider RDAC segments, RL and RM split into more units, a NOR set-reset latch behind inverters in the comparator, and device bypass in the channel benches) was reviewed the same way, with the specification and the changed plan only, and added cases 14 to 19. The top step for sensors above about 63 Mohm was reviewed the same way before it was built, with the specification, the changed plan and the built design's figures, and added cases T1 to T5. A review of the built design's netlists and benches added cases R1 to R8, each a weakness of a bench rather than of the plan. The table keeps each finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where no run covers a finding yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -71,12 +71,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - moderate
      - The tree's transmission gates are weakest near 1.07 V at slow, not in the comparator's 0.5 to 0.65 V band, and no accuracy point puts SENSE there (a 2 Mohm or 20 kohm sensor does, at 1.04 V).
      - The tree is sized for a tap near 1.07 V at slow, and the project adds conversions at 20 kohm and 2 Mohm at slow, held to 8%.
-     - ``rdac_settle`` (slow, tap nearest 1.07 V, 50 us) and ``accuracy_mid`` (slow, 20 kohm and 2 Mohm).
+     - ``rdac_settle`` (slow, taps nearest 0.85 V and 1.07 V, 50 us, see R8) and ``accuracy_mid`` (slow, 20 kohm and 2 Mohm).
    * - 13
      - moderate
      - RP drifts 2.3% from 27 C to 70 C, which is 29% of a 112.5 Mohm sensor's conductance at fast, and 14% at slow. A zoom or a vernier on RP's taps keeps that error at any resolution, so it cannot reach the stretch row.
-     - RP serves the IDAC search only, and its vernier taps are not used. The zoom that opens ENP and reads SENSE against VCM with a small IDAC current is not built yet.
-     - Not yet; the stretch row ``accuracy_top`` prints the present figure.
+     - RP's vernier taps are not used. Above about 63 Mohm the top step reads the sensor as a divider against RP from VT instead, where RP's drift enters as a ratio error against its trim through RM, as RM's does in the coarse step.
+     - ``accuracy_top`` (stretch, every corner).
    * - 14
      - moderate
      - The RDAC segments (5.73 by 67.69 um) are sized so that the worst of all 255 taps stays within 0.037 LSB in every one of 30 samples, which is about 24 segment sigmas. The budget line is one sigma at the range-edge taps, which 1.41 by 15.85 um segments meet at a seventeenth of the area and 1.4 pF instead of 14 to 18 pF of poly.
@@ -107,3 +107,68 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Device bypass keeps a transistor's currents while its voltages move less than the convergence tolerance, which is up to about 0.1 mV at the preamplifier's input.
      - Bypass is set in the channel decks only, and the comparator's own benches run without it. Paired conversions at tt gave the same codes at 31.6 Mohm, 316 kohm and 3.16 kohm, moved the comparator input at the decisions by at most 51 uV, and took 47 to 57 s of one core against 74 to 79 s (design notes).
      - ``model`` (transistors against the model, within 1 LSB) and ``accuracy``.
+   * - T1
+     - moderate
+     - A 1 Gohm sensor reads coarse 255 and then top code 253, flag 6, so an open-sensor row that holds the flag alone takes any sensor above 56 to 70 Mohm for open. Top code 255 also needs SENSE within VT/256 of VT behind RP, which 0.56 to 0.85 nA of leakage out of SENSE costs.
+     - The open-sensor rows hold flag 6 with code 255 for an open sensor and flag 6 below 255 for 1 Gohm. The datasheet says that only code 255 of flag 6 marks an open sensor. Leakage out of SENSE near VDD is held to 0.5 nA at fast.
+     - ``open_sensor`` and ``open_code`` (open sensor) and ``gigaohm_top`` (1 Gohm) at every corner; ``sense_leak`` (fast, operating point of the top step's switch state, open sensor).
+   * - T2
+     - minor
+     - C_SENSE in the top step is about 12.5 pF, so tau is 105 to 130 us and the MSB trial gets 3.8 time constants. A tap falling to VT/2 kicks SENSE by about 0.15 V through the PMOS input device and its well.
+     - The kick left at each decision is held to a quarter LSB, and a short bench prints SENSE at each top-step decision against its settled value.
+     - ``top_settle`` (slow, 112.5 Mohm).
+   * - T3
+     - minor
+     - The top step's budget left out trim quantization and the comparator's mismatch, and the temperature term is 2.4% with the kit's tc2. The total is 7.3%, with worked cases of +1.2% (slow), 0.0% (tt) and -4.9% (fast).
+     - Budget corrected in the plan.
+     - ``accuracy_top`` (stretch, every corner), and the model's 112.5 Mohm point in ``make sweep``.
+   * - T4
+     - minor
+     - The settle row's 50 Mohm sits 0.41 to 0.47 codes below the high-to-top hand-over at fast, and a conversion that changed step would score as a small code difference.
+     - The settle bench compares flag and code, so a changed step counts as 256 LSB. Leakage into SENSE in the coarse step must stay below 3.7 nA.
+     - ``settle`` at every corner; ``rref_leak`` (fast, 30 samples, ENT's leakage included) and ``ent_leak`` (fast).
+   * - T5
+     - minor
+     - rpar had no VDD port, so ENT had no inverter supply and its PMOS no well tie.
+     - rpar gains VDD and VT, and ENT's switch has its own inverter with its well on VDD.
+     - ``function_corners``, ``open_code`` and ``gigaohm_top``, which run the top step. rpar is not drawn, so no LVS covers it yet.
+   * - R1
+     - moderate
+     - Block benches did not load each block with its next stage or feed it through its real source impedance. The RDAC benches loaded VDAC with 2 pF instead of the comparator, the comparator benches drove both inputs through 1 kohm, and idac_drop loaded IBIAS with a stand-in diode.
+     - rdac_settle and rdac_inl load VDAC with the comparator. The comparator benches drive VDAC through the tap's impedance (up to 260 kohm) and INP through the divider's (up to 9.2 Mohm) with the pin's 5 pF. idac_drop loads IBIAS with the comparator's bias input.
+     - ``rdac_settle`` (slow), ``rdac_inl`` (30 samples), ``comp_offset``, ``comp_offset_low``, ``comp_offset_high``, ``comp_sweep`` and ``idac_drop`` in both configurations.
+   * - R2
+     - moderate
+     - The plan's comparator noise line (0.3 mV rms) had no bench.
+     - A .noise estimate of the preamplifier in its tracking phase, referred to the input and integrated over the stages' own band, at 0.1, 0.5 and 0.9 VDD. ngspice has no periodic noise analysis, so the figure is an estimate and is named so.
+     - ``comp_noise`` at every corner.
+   * - R3
+     - moderate
+     - comp_sweep, the cover for case 9, was a stretch row that gated nothing. rref_leak could not run with mismatch, because its replica unit read its own draw as leakage.
+     - comp_sweep gates. rref_leak takes RM from two operating points and runs with 30 samples.
+     - ``comp_sweep`` at every corner; ``rref_leak`` (fast, 30 samples).
+   * - R4
+     - moderate
+     - The logic reads CMP through one threshold at VDD/2, so an undecided comparator could never fail a channel run.
+     - Every channel run fails when CMP lies between 0.2 and 0.8 VDD at a rising clock edge.
+     - Every channel bench (``convert``, ``accuracy``, ``range``, ``open``, ``gigaohm``, ``settle``, ``supply``, ``model``).
+   * - R5
+     - moderate
+     - comp_offset_low read 0.475 mV against 0.5 mV at tt alone, and neither edge row ran at slow or fast.
+     - Both edge rows run with 30 samples at every corner.
+     - ``comp_offset_low`` and ``comp_offset_high`` at tt, slow and fast.
+   * - R6
+     - minor
+     - Fixed-seed runs did not repeat: comp_offset read 0.199, 0.203 and 0.1977 mV, and ``make sweep`` read 100 ohm at fast as code 2 and 3.
+     - At ngspice's default tolerances the integration error decided the comparator within about 0.3 mV of its threshold. The comparator benches run at reltol 1e-5, and every comparator bench and channel run starts its latches in a set state (design notes).
+     - ``comp_offset``, ``comp_offset_low``, ``comp_offset_high`` and ``comp_sweep``; the channel benches' CMP check.
+   * - R7
+     - minor
+     - The settle row compares two conversions that share the same SENSE load, so it cannot show that the bare code is settled.
+     - At slow, 31.6 Mohm and 112.5 Mohm are converted with a clock four times slower as a settled reference.
+     - ``make slow-clock``, outside CI: 0 LSB at both (README, timing).
+   * - R8
+     - minor
+     - Comments that the files contradicted: bias.sp called its ratio exact, rdac.sp named 0.85 V as the tree's weakest level against 1.07 V in case 12, and the datasheet said that VCM sees gates only.
+     - bias.sp says that its 244 units correct a drain-voltage difference at tt only. Simulation puts the tree's weakest level at 0.85 V at slow (43.4 us against 20.1 us at 1.07 V), so rdac.sp keeps 0.85 V and rdac_settle now runs both taps. VCM's DC load through the reference select is given in the datasheet.
+     - ``rdac_settle`` (slow, both taps); ``vcm_load`` (fast, operating points, no row).
