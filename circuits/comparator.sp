@@ -41,6 +41,10 @@ xinnb ob inm tn VSS sky130_fd_pr__nfet_01v8_lvt w=70 l=8 ad=20.3 as=20.3 pd=140.
 * Wells tied to the tail remove body effect and bootstrap the gate capacitance
 xinp fa INP tp tp sky130_fd_pr__pfet_01v8_lvt w=240 l=8 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xinpb fb inm tp tp sky130_fd_pr__pfet_01v8_lvt w=240 l=8 ad=69.6 as=69.6 pd=480.58 ps=480.58
+* Current switch takes the tail when both inputs are high, which stops the tail node and the wells
+* short of VDD and cuts their kick into SENSE in the top step. It keeps part of their step, because
+* the top step's hand-over needs it to speed SENSE's fall and the next trial does not.
+xcsw VSS VCM tp tp sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 um splits the kick most evenly between the first two top-step decisions
 
 * fold resistors, 0.2 V at 1.5 uA, and cascodes long because their offset reaches the input at 0.26x
 xfolda fa VSS VSS sky130_fd_pr__res_high_po w=1 l=410

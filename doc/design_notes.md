@@ -187,7 +187,16 @@ With `.ic` on the set-reset latch's q and qb alone, CMP read 0.675 V at the firs
 
 ## Top-step decisions kicked by the PMOS pair's well
 
-At slow with 112.5 Mohm, SENSE at the second top-step decision sat 1.73 mV from its settled value, against a quarter LSB (1.6 mV). When the tap rises from 0.81 to 1.22 V the comparator's PMOS pair turns off, and its tail and wells (tied together) jump from 1.40 to 1.62 V. The bootstrapped gate capacitance of the SENSE-side device then kicks SENSE by about 75 mV, which decays with the node's 130 us time constant. The first trial's kick helps, because the tap falls. The row is listed in signoff/pending with its figure.
+At slow with 112.5 Mohm, SENSE at the second top-step decision sat 1.73 mV from its settled value, against a quarter LSB (1.6 mV). When the tap rises from 0.81 to 1.22 V the comparator's PMOS pair turns off, and its tail and wells (tied together) jump from 1.40 to 1.62 V. The bootstrapped gate capacitance of the SENSE-side device then kicks SENSE by about 75 mV, which decays with the node's 130 us time constant. The same swing in the other direction helps the first decision, where SENSE must fall 132 mV from the coarse step's level, so the kick has to be trimmed rather than removed. Four changes of the comparator were run with `top_settle` at slow (worst of the 8 decisions):
+
+| attempt | change | top_settle | other rows |
+|---|---|---|---|
+| 1 | both PMOS input wells on VDD | 2.76 mV, at the first decision | not run further |
+| 2 | each PMOS input device as five 48 um fingers, one in a well on VDD | 1.41 mV | comp_offset_low 0.525 mV at fast, over 0.5 mV |
+| 3 | a 16 by 8 um PMOS current switch on tp with its gate at VCM | 1.56 mV | comp_offset_low 0.469 to 0.483 mV, comp_offset_high 0.313 to 0.336 mV |
+| 4 | the same switch at 24, 32 and 48 um wide | 1.49, 1.46 and 1.48 mV | see the comparator figures in the datasheet |
+
+The switch takes the tail current once both inputs are high, so tp stops short of VDD and its step is smaller. At 32 um the first two decisions read 1.36 and 1.46 mV, the most even split, and circuits/comparator.sp carries that size.
 
 ## RDAC tree weakest near 0.85 V
 
