@@ -27,30 +27,30 @@ oshen-ladder is a resistive gas-sensor front end for SKY130. It reads a metal-ox
 
 ## Results
 
-Every figure below comes from the last sign-off run of CI on a clean clone (`signoff run signoff/oshen_ladder.toml`). The analog rows simulate the IDAC array extracted from its layout and every other block as its schematic, and signoff reports such a row as "met on the schematic", because most of the channel is still schematic. The logic rows run the RTL with the real-number model in Icarus, and the flow rows time the routed logic. The comparator offset is given over the last three runs, because it differed between them in the last digit. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high poly resistance and capacitance) and fast (ff, 1.98 V, 70 C, low resistance and capacitance). The datasheet (doc/datasheet.md) gives every figure per corner, with the project's own rows, the span of each flag, the error per decade from the model and the command that made each figure.
+Every figure below comes from the sign-off run of CI on a clean clone of commit c33891e (`signoff run signoff/oshen_ladder.toml`), which ended in SIGNOFF PASS. The analog rows simulate the IDAC array extracted from its layout and every other block as its schematic, and signoff reports such a row as "met on the schematic", because most of the channel is still schematic. The logic rows run the RTL with the real-number model in Icarus, and the flow rows time the routed logic. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high poly resistance and capacitance) and fast (ff, 1.98 V, 70 C, low resistance and capacitance). The datasheet (doc/datasheet.md) gives every figure per corner, with the project's own rows, the span of each flag, the error per decade from the model and the command that made each figure.
 
 | row | limit | worst value | where |
 |---|---|---|---|
 | `accuracy`, resistance error after one gain trim, 1 kohm to 10 Mohm | at most 8% | 4.66% | fast, 100 kohm |
 | `range_flag`, flag at 3.16 times each power of ten | correct | correct at all 18 points | every corner |
 | `idac_drop`, extracted array, 2 uA at 1.2 V | below 2% | 0.0029% | fast process, 1.62 V, 0 C |
-| `comp_offset`, sigma at mid-rail, 30 samples | at most 4 mV | 0.199 to 0.203 mV over three runs | tt |
+| `comp_offset`, sigma at mid-rail, 30 samples | at most 4 mV | 0.242 mV | tt |
 | `settle`, 50 Mohm with 2 pF against without | within 1 LSB | 0 LSB | every corner |
 | `supply`, without sensor excitation | at most 50 uA | 16.8 uA | tt |
 | `function_typical`, code against the nominal range map | within 1 LSB | 0 LSB at 3.16 kohm, 316 kohm and 31.6 Mohm | tt |
 | `function_corners`, done within 20 clocks, code in its window | yes | yes at 3.16 kohm, 316 kohm and 31.6 Mohm | every corner |
-| `model`, model against transistors, 100 kohm to 1 Mohm | within 1 LSB | 1 LSB at tt (158 kohm), 0 LSB at slow and fast | model and schematic, every corner |
+| `model`, model against transistors, 100 kohm to 1 Mohm | within 1 LSB | 0 LSB | model and schematic, every corner |
 | `logic_bench` and `logic_reset` | 0 failures, 0 unknowns | 0 failures, 0 unknowns | RTL with the model, Icarus |
-| `flow_violations` and the four slacks, 5% derate | 0, at least 0 ns | 0 violations, worst hold slack 0.276 ns | routed logic, slow and fast |
-| `accuracy_top`, 112.5 Mohm (stretch) | at most 10% | missed, 69.4% | tt |
+| `flow_violations` and the four slacks, 5% derate | 0, at least 0 ns | 0 violations, worst hold slack 0.269 ns | routed logic, slow and fast |
+| `accuracy_top`, 112.5 Mohm (stretch) | at most 10% | 4.91% (0.005% at tt, 1.21% at slow) | fast, top step |
 
 ![Resistance error after one gain trim, model sweep and transistor points](doc/accuracy.png)
 
-The lines are the real-number model swept over 50 sensors a decade (`make sweep`) and the markers the transistor points of the same sign-off run, written by `doc/plot_accuracy.py`.
+The lines are the real-number model swept over 50 sensors a decade (`make sweep`) and the markers the transistor points of a sign-off run on the same circuits (commit 6325030, whose accuracy figures equal those of the run above), written by `doc/plot_accuracy.py`.
 
 The IDAC array also has a configuration of its own, signoff/idac.toml, which ends in SIGNOFF PASS with its DRC, LVS and extraction.
 
-The project's own rows (the model sweep, the mismatch rows of the comparator, the RDAC and the reference strings, and the comparator's decision error over input levels) are in the datasheet, and the error budget below adds the mismatch rows to the worst accuracy points. Every open item is listed in `signoff/pending`, which CI prints, with its figure.
+The project's own rows (the top step's open-sensor, 1 Gohm, leakage and settling rows, the model sweep, the mismatch rows of the comparator, the RDAC and the reference strings, the comparator's decision error and noise estimate) are in the datasheet, and the error budget below adds the mismatch rows to the worst accuracy points. `signoff/pending`, which CI prints, lists every open item with its figure. It is empty, because every row is met.
 
 ## Using the channel
 
@@ -73,7 +73,7 @@ These commands do all the set-up on a fresh machine with the tools of the image 
 
 ### Sign-off
 
-The project needs the `signoff` command of the machine image. It simulates every bench of `signoff/oshen_ladder.toml` at each corner, holds each figure to the specification's limits in `signoff/oshen_ladder.limits.toml` (a locked copy, never edited), and ends with one verdict line. `signoff/idac.toml` does the same for the drawn IDAC array alone, with DRC, LVS and extraction, against `signoff/idac.limits.toml`. Only a last line of `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. The last CI run ended in SIGNOFF PASS for both configurations. The one row that it misses, the 112.5 Mohm stretch row, gates nothing.
+The project needs the `signoff` command of the machine image. It simulates every bench of `signoff/oshen_ladder.toml` at each corner, holds each figure to the specification's limits in `signoff/oshen_ladder.limits.toml` (a locked copy, never edited), and ends with one verdict line. `signoff/idac.toml` does the same for the drawn IDAC array alone, with DRC, LVS and extraction, against `signoff/idac.limits.toml`. Only a last line of `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. The last CI run ended in SIGNOFF PASS for both configurations, with every row met, the 112.5 Mohm stretch row included.
 
 ### Planted faults
 

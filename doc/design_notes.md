@@ -205,3 +205,15 @@ The tree was sized for its weakest level at 1.07 V at the slow corner, where the
 ## VT switch of RP sized by its on-resistance
 
 Every size of the high-threshold PMOS that was tried for ENT leaked 0.15 to 0.8 pA off at ff and 70 C, at the simulator's floor, so leakage did not set the size. The first cut of 1 by 1 um was 16 to 27 kohm on. At 4 by 1 um it is 4.2 to 6.8 kohm over the corners, which the range map takes in through RP with its switch (10.246 Mohm at tt).
+
+## Model level sweep replaced by a search
+
+The model bench's level sweep ramped the comparator input up and down through 21 decisions at each level, and then ramped wider where it found no threshold, which took 105 s of one core at tt for the model bench's levels. Each level is now one transient that stops after every decision, while the script sets the next input and resumes. A decision after a low one narrows the rising threshold and one after a high one the falling threshold, so the band of repeated decisions is still measured, in 9 trials a threshold at 39 uV over 10 mV on each side. The first decision at each level is forced low, so the latch state left by the operating point does not reach the table. The same levels took 61 s.
+
+## A stalled transient repeats its last decision
+
+When the transient of the level search ended before the search did, `resume` did nothing and the script read the same output again as a new decision. The script now records the time at which each decision is read and stops the bench when it does not advance by at least half a clock period.
+
+## The model's comparator threshold moves with the simulator's settings
+
+The same level-search deck read thresholds up to 0.27 mV apart when it ran under signoff's ngspice settings and under plain `ngspice -b`, and the sparse solver and KLU put the 0 V level at +0.083 and -0.083 mV. Searching one level four times in a row read -0.08, -0.10, +0.15 and +0.15 mV with the bias lines steady within 0.2 uV. A sensor whose SENSE sits within about 0.2 mV of a tap can therefore read either code, which the model row's 1 LSB allows. Every run keeps signoff's settings. 100 ohm at fast, which read code 2 in one run of `make sweep` and 3 in another, now sits 1.28 mV below tap 3.
