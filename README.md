@@ -141,13 +141,13 @@ The two worst accuracy points sit at the fast corner and read code 25 after a tr
 | term | 1 kohm, fast | 100 kohm, fast | 1 kohm, slow | from |
 |---|---|---|---|---|
 | corner error, no mismatch | -4.02% | -4.66% | +3.79% | `accuracy` |
-| comparator, low pair, 3 sigma of 0.475 mV | 0.80% | 0.80% | 1.14% | `comp_offset_low` |
-| comparator at the trim, 3 sigma of 0.203 mV | 0.14% | 0.14% | 0.14% | `comp_offset` |
+| comparator, low pair, 3 sigma of 0.483 mV (fast) and 0.469 mV (slow) | 0.81% | 0.81% | 1.12% | `comp_offset_low` |
+| comparator at the trim, 3 sigma of 0.242 mV | 0.16% | 0.16% | 0.16% | `comp_offset` |
 | RDAC tap error at the conversion code, worst of 30 samples (0.0197 LSB) | 0.09% | 0.09% | 0.10% | `rdac_inl` |
 | RDAC tap error at the trim code, worst of 30 samples | 0.03% | 0.03% | 0.03% | `rdac_inl` |
 | RL against RM, 3 sigma of 0.043% | 0.13% | none, RL is not used | 0.13% | `rl_rm_spread` |
-| mismatch terms in quadrature | 0.83% | 0.82% | 1.16% | |
-| corner and mismatch | 4.85% | 5.48% | 4.95% | against 8% |
+| mismatch terms in quadrature | 0.84% | 0.83% | 1.15% | |
+| corner and mismatch | 4.86% | 5.49% | 4.94% | against 8% |
 
 The RDAC terms use the worst tap of the worst sample at both codes, so they are bounds rather than 3-sigma figures. The whole channel with mismatch, in the `accuracy_mismatch` row, read 4.02% and 4.66% at the two fast points in every one of 6 samples, the same codes as without mismatch.
 
@@ -185,14 +185,14 @@ The whole channel converts at fs, 1.98 V and 70 C in each step, within one code 
 
 | quantity | value | measured by |
 |---|---|---|
-| one two-step conversion (31.6 Mohm, tt, 16 clocks), extracted IDAC | 64.6 s of one core, against a 90 s budget | `make convert RSENSE=31.6Meg`, CPU time that benches/channel.py prints for each ngspice run |
-| one coarse conversion (158 kohm, tt, 8 clocks) | 18.2 s of one core | the model bench at tt, same count |
-| the model bench at one corner (block simulations, level sweep, six conversions) | about 7 minutes of wall time | `signoff sim signoff/oshen_ladder.toml model --corner tt` |
+| one two-step conversion (31.6 Mohm, tt, 16 clocks, high step), extracted IDAC | 105.7 s of one core, over the 90 s budget (64.6 s before the top step) | `signoff sim signoff/oshen_ladder.toml convert --corner tt --at rsense=31.6Meg`, CPU time that benches/channel.py prints for each ngspice run |
+| one top-step conversion (112.5 Mohm, tt, 16 clocks), extracted IDAC | 104.5 s of one core | the same, with `rsense=112.5Meg` |
+| the model bench at one corner (block simulations, level search, six conversions) | about 7 to 9 minutes of wall time, 70% of it the six conversions | `signoff sim signoff/oshen_ladder.toml model --corner tt` |
 | `make sweep`, three corners one after another | about 10 minutes | `make sweep` |
-| the logic through the stock flow | 159 s wall, 201 s of CPU on 2 cores | `make flow` |
-| whole CI on 8 cores | 27.2 minutes (25.7 and 29.1 minutes in the two runs before, on the same circuits) | `.ci/run` on a clean clone |
+| the logic through the stock flow | 209 s wall, 264 s of CPU on 2 cores | `make flow` |
+| whole CI on 8 cores | 39.8 minutes, of which 35.1 minutes are the rows of signoff/oshen_ladder.toml and 3.9 minutes its planted faults (36.6 minutes in the run before, with the comparator's edge offsets at tt alone) | `.ci/run` on a clean clone of commit c33891e |
 
-The conversion time is the CPU time that the operating system counts for the ngspice process, because ngspice's own `rusage` prints only the elapsed time, which grows with the load on the machine. The conversion was timed after the comparator's NOR latch and the larger RDAC and reference strings went in, while CI ran on the other cores. Most of it is the evaluation of the channel's MOSFETs at every Newton iteration, and the channel decks let ngspice bypass the devices that have settled (design notes, section Device bypass in the channel benches).
+The conversion time is the CPU time that the operating system counts for the ngspice process, because ngspice's own `rusage` prints only the elapsed time, which grows with the load on the machine. The two conversions were timed together on an otherwise idle machine, after the top step, the CMP check at each clock edge and the comparator's current switch went in. The two-step conversion took 64.6 s before those changes, timed while CI ran on the other cores, and the cause of the increase was not looked into, so the 90 s budget of the architecture is missed and recorded here. Most of it is the evaluation of the channel's MOSFETs at every Newton iteration, and the channel decks let ngspice bypass the devices that have settled (design notes, section Device bypass in the channel benches).
 
 ## Layout of the repository
 

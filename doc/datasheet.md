@@ -185,8 +185,8 @@ The comparator compares SENSE with the RDAC tap in the divider steps and with VC
 | figure | limit | value | where |
 |---|---|---|---|
 | offset sigma, inputs at mid-rail (`comp_offset`) | at most 4 mV | 0.242 mV | tt, 30 mismatch samples |
-| offset sigma, inputs at 0.1 VDD (`comp_offset_low`) | at most 0.5 mV | COMP_LOW | 30 samples at each corner |
-| offset sigma, inputs at 0.9 VDD (`comp_offset_high`) | at most 0.5 mV | COMP_HIGH | 30 samples at each corner |
+| offset sigma, inputs at 0.1 VDD (`comp_offset_low`) | at most 0.5 mV | 0.483 mV at fast, 0.481 mV at tt, 0.469 mV at slow | 30 samples at each corner |
+| offset sigma, inputs at 0.9 VDD (`comp_offset_high`) | at most 0.5 mV | 0.336 mV at fast, 0.321 mV at tt, 0.313 mV at slow | 30 samples at each corner |
 | worst decision error over input levels 0 to VDD, no mismatch (`comp_sweep`) | at most 1 mV | 0.014 mV at fast, 0.006 mV at tt and slow | every corner |
 | input-referred noise, estimate from .noise (`comp_noise`) | at most 0.3 mV rms | 0.097 mV at fast, 0.075 mV at tt, 0.060 mV at slow | every corner, worst of 0.1, 0.5 and 0.9 VDD |
 | half width of the band in which it repeats its last decision | | 0.12 mV at tt, 0.02 mV at slow, 0.10 mV at fast | the model bench's level search at the channel's own tolerances, every corner |
