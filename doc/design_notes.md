@@ -217,3 +217,7 @@ When the transient of the level search ended before the search did, `resume` did
 ## The model's comparator threshold moves with the simulator's settings
 
 The same level-search deck read thresholds up to 0.27 mV apart when it ran under signoff's ngspice settings and under plain `ngspice -b`, and the sparse solver and KLU put the 0 V level at +0.083 and -0.083 mV. Searching one level four times in a row read -0.08, -0.10, +0.15 and +0.15 mV with the bias lines steady within 0.2 uV. A sensor whose SENSE sits within about 0.2 mV of a tap can therefore read either code, which the model row's 1 LSB allows. Every run keeps signoff's settings. 100 ohm at fast, which read code 2 in one run of `make sweep` and 3 in another, now sits 1.28 mV below tap 3.
+
+## Conversion time over its budget again
+
+One two-step conversion at 31.6 Mohm and tt took 105.7 s of one core on an idle machine, and a top-step conversion at 112.5 Mohm 104.5 s, against the architecture's 90 s and the 64.6 s measured before the top step. Between the two timings the channel decks gained the CMP record at each clock edge and a set latch state at time 0, rpar gained its VT switch and the comparator its current switch. Which of these costs the time was not measured. CI still finishes in 39.8 minutes on 8 cores, within its 45.
