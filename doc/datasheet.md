@@ -232,7 +232,7 @@ These rows of the sign-off run complete the figures above. All of them are met.
 | off-switch leakage into SENSE at 10 Mohm (`rref_leak`) | at most 0.9 nA in every sample | 0.0020 to 0.0042 nA | fast, 30 samples |
 | leakage of RP's two off switches into SENSE in the coarse step (`ent_leak`) | within 10 pA | -4.1 pA | fast |
 | current out of SENSE near VDD in the top step, open sensor (`sense_leak`) | within 0.5 nA | -0.000035 nA | fast |
-| model against transistors at 3.16 and 31.6 kohm, where RL sets the reading (`model_spot`) | at most 8% | 3.65% | fast |
+| resistance error of the model at 3.16 and 31.6 kohm, where RL sets the reading (`model_spot`) | at most 8% | 3.65% | fast |
 
 ## Range-select logic
 
