@@ -6,6 +6,7 @@ CORNER ?= tt
 BUILD := build
 
 .PHONY: all netlists logic logic-bench test convert signoff pending lock clean layout extract layout-plot crossings sweep flow flow-plot slow-clock
+.SECONDARY:
 
 all: logic test
 
@@ -39,31 +40,38 @@ flow-plot:
 convert: logic extract
 	signoff sim $(CONFIG) convert --corner $(CORNER) --at rsense=$(RSENSE)
 
-# Draw the IDAC unit array and plot it
-# Magic ends a batch script that fails with status 0, so the GDS is removed first and checked after.
+# Draw the blocks that have a layout script, and plot them
+# Magic ends a batch script that fails with status 0, so each GDS is removed first and checked after.
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(filter-out extract,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout:
+layout: $(DRAWN:%=layout-%)
+
+layout-%: layout/%.tcl
 	mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/idac.gds
-	$(MAGIC) layout/idac.tcl </dev/null
-	test -s $(BUILD)/layout/idac.gds
+	rm -f $(BUILD)/layout/$*.gds
+	$(MAGIC) layout/$*.tcl </dev/null
+	test -s $(BUILD)/layout/$*.gds
 
-# Merged extraction of the array for the channel benches
+# Merged extraction of each drawn block for the channel benches
 # Magic writes a merged unit count as M, which multiplies but shares one mismatch draw. The kit
 # scales its draw by sqrt(mult), so mult is set to the same count, as in circuits/idac.sp.
-extract: layout
-	rm -f $(BUILD)/layout/idac_flat.spice $(BUILD)/layout/idac_merged.spice
-	$(MAGIC) layout/extract.tcl </dev/null
-	test -s $(BUILD)/layout/idac_flat.spice
-	{ echo "* idac, merged extraction of build/layout/idac.gds, written by make extract"; \
-	  sed -e "s/^\.subckt idac_flat.*/$$(grep '^\.subckt idac ' circuits/idac.sp)/" \
-	      -e 's/ M=\([0-9][0-9]*\)$$/ mult=\1 m=\1/' $(BUILD)/layout/idac_flat.spice; } > $(BUILD)/layout/idac_merged.spice
-	grep -q '^\.subckt idac VDD' $(BUILD)/layout/idac_merged.spice
+extract: $(DRAWN:%=extract-%)
 
-layout-plot: layout
-	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/layout/idac.gds doc/idac_layout.png 1200 920
+extract-%: layout-%
+	rm -f $(BUILD)/layout/$*_flat.spice $(BUILD)/layout/$*_merged.spice
+	CELL=$* $(MAGIC) layout/extract.tcl </dev/null
+	test -s $(BUILD)/layout/$*_flat.spice
+	python3 layout/merged_netlist.py $* circuits/$*.sp $(BUILD)/layout/$*_flat.spice $(BUILD)/layout/$*_merged.spice
+
+# Plot sizes in pixels
+PLOT_idac := 1200 920
+
+layout-plot: $(DRAWN:%=plot-%)
+
+plot-%: layout-%
+	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/layout/$*.gds doc/$*_layout.png $(or $(PLOT_$*),1200 900)
 
 signoff: logic extract
 	signoff run $(CONFIG)

@@ -1,15 +1,16 @@
-# IDAC merged extraction
+# Merged extraction of one drawn block
 
 crashbackups stop
 drc off
-gds read build/layout/idac.gds
-load idac
+set cell $env(CELL)
+gds read build/layout/$cell.gds
+load $cell
 select top cell
 expand
 
 # Flatten, so that units in different rows merge
-flatten idac_flat
-load idac_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 # Extract capacitance only
@@ -24,5 +25,5 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge aggressive
-ext2spice -o build/layout/idac_flat.spice
+ext2spice -o build/layout/${cell}_flat.spice
 quit -noprompt
