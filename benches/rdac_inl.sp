@@ -19,7 +19,8 @@ rd1 low d1 100
 rd0 low d0 100
 
 * drive VT through the top switch, selects open
-xref vdd vt sense enr selm sell 0 rref
+xarray rmt rlt sense rpb 0 refarray
+xrefsw vdd vt rmt rlt enr selm sell 0 refsw
 rsense sense 0 100k
 
 * DAC into the comparator, tracking with its latch in reset and VDAC selected

@@ -36,7 +36,8 @@ xb6 d6 bit b={b6}
 xb7 d7 bit b={b7}
 
 * reference switch drives VT, selects open
-xref vdd vt sense enr selm sell 0 rref
+xarray rmt rlt sense rpb 0 refarray
+xrefsw vdd vt rmt rlt enr selm sell 0 refsw
 rsense sense 0 100k
 
 * DAC into the comparator, tracking with its latch in reset and VDAC selected

@@ -9,13 +9,15 @@ vhigh high 0 {vdd}
 * top step, SENSE held near 0.92 VT
 renp_on low enp_on 100
 rent_on high ent_on 100
-xon vdd vt sense_on enp_on ent_on 0 rpar
+xarray_on rmt_on rlt_on sense_on rpb_on 0 refarray
+xparsw_on vdd vt rpb_on enp_on ent_on 0 rpsw
 vsense_on sense_on 0 {0.92*vdd}
 
 * coarse step, ENT off with 10 Mohm against RM, where SENSE sits at 0.91 VT
 renp_off low enp_off 100
 rent_off low ent_off 100
-xoff vdd vt sense_off enp_off ent_off 0 rpar
+xarray_off rmt_off rlt_off sense_off rpb_off 0 refarray
+xparsw_off vdd vt rpb_off enp_off ent_off 0 rpsw
 vsense_off sense_off 0 {0.91*vdd}
 
 .control

@@ -23,8 +23,9 @@ xdac vt vdac d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 rdac
 cload vdac 0 2p
 
 * reference and parallel strings on SENSE
-xref vdd vt sense enr selm sell 0 rref
-xpar vdd vt sense enp ent 0 rpar
+xarray rmt rlt sense rpb 0 refarray
+xrefsw vdd vt rmt rlt enr selm sell 0 refsw
+xparsw vdd vt rpb enp ent 0 rpsw
 
 * IDAC switched off on SENSE, with the hub's reference current
 iref iref 0 1.024u

@@ -14,15 +14,16 @@ rsensor sense sensor_low 1Meg
 vsensor sensor_low 0 0
 
 * reference with both strings on SENSE
-xref vdd vt sense enr selm sell 0 rref
+xarray rmt rlt sense rpb 0 refarray
+xrefsw vdd vt rmt rlt enr selm sell 0 refsw
 
 .control
 * read RM with a 1 Mohm sensor
 op
 let supply = v(vdd)
-let rm = (v(xref.rm0) - v(sense))/i(vsensor)
-let rm_drop = v(xref.rm0) - v(sense)
-let rl_idle_drop = abs(v(xref.rl0) - v(sense))
+let rm = (v(rmt) - v(sense))/i(vsensor)
+let rm_drop = v(rmt) - v(sense)
+let rl_idle_drop = abs(v(rlt) - v(sense))
 let rm_current = i(vsensor)
 
 * read RL with a 10 kohm sensor
@@ -30,9 +31,9 @@ alter vselm dc = 0
 alter vsell dc = $&supply
 alter rsensor resistance = 10k
 op
-let rl = (v(xref.rl0) - v(sense))/i(vsensor)
-let rl_drop = v(xref.rl0) - v(sense)
-let rm_idle_drop = abs(v(xref.rm0) - v(sense))
+let rl = (v(rlt) - v(sense))/i(vsensor)
+let rl_drop = v(rlt) - v(sense)
+let rm_idle_drop = abs(v(rmt) - v(sense))
 let rl_current = i(vsensor)
 let rm = op1.rm
 let rm_drop = op1.rm_drop

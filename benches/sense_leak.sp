@@ -22,8 +22,9 @@ rd0 high d0 100
 xdac vt vdac d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 rdac
 
 * reference and parallel strings on SENSE
-xref vdd vt sense enr selm sell 0 rref
-xpar vdd vt sense enp ent 0 rpar
+xarray rmt rlt sense rpb 0 refarray
+xrefsw vdd vt rmt rlt enr selm sell 0 refsw
+xparsw vdd vt rpb enp ent 0 rpsw
 
 * IDAC switched off on SENSE, with the hub's reference current
 iref iref 0 1.024u
@@ -48,7 +49,7 @@ xunit unit_top 0 0 sky130_fd_pr__res_high_po w=0.69 l=83.82
 .control
 op
 let runit = -1/i(vunit)
-let leak = (v(xpar.tap256) - v(sense))/(256*runit)
+let leak = (v(rpb) - v(sense))/(256*runit)
 let leak_na = 1e9*leak
 let drop_mv = 1e3*(v(vt) - v(sense))
 let lsb_mv = 1e3*v(vt)/256
@@ -57,7 +58,7 @@ echo "SENSE $&drop_mv mV below VT, against $&lsb_mv mV for one code"
 * draw 0.5 nA more out of SENSE and check that the measure moves by exactly that
 alter iinject dc = 0.5n
 op
-let moved_na = 1e9*(v(xpar.tap256) - v(sense))/(256*op1.runit) - op1.leak_na
+let moved_na = 1e9*(v(rpb) - v(sense))/(256*op1.runit) - op1.leak_na
 let leak_na = op1.leak_na
 echo "check: injected 0.5 nA read as $&moved_na nA"
 if abs(moved_na - 0.5) < 0.01

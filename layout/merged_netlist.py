@@ -11,7 +11,7 @@ USAGE = "usage: merged_netlist.py CELL SCHEMATIC FLAT OUT"
 # The kit's sw_fox_poly_cap is 1.19 there, 1 at typical and 0.81 at low.
 SIDEWALL_EDGE_UM = 2 * (0.69 + 83.82)
 SIDEWALL_PARAM = ".param sidewall_unit = {sw_fox_poly_cap > 1.1 ? 10f : 9f}"
-POLY_MODEL = "sky130_fd_pr__res_high_po"
+POLY_MODEL = re.compile(r"sky130_fd_pr__res_high_po(?:_(\d)p(\d\d))?$")
 
 
 class NetlistError(Exception):
@@ -46,15 +46,23 @@ def sidewall_lines(device_lines):
     out = []
     for line in device_lines:
         words = line.split()
-        if POLY_MODEL not in words:
+        models = [(at, POLY_MODEL.match(word)) for at, word in enumerate(words)]
+        models = [(at, match) for at, match in models if match]
+        if not models and "res_high_po" in line:
+            raise NetlistError(f"unknown high-poly device: {line}")
+        if not models:
             continue
-        at = words.index(POLY_MODEL)
+        at, model = models[0]
         if at != 4:
             raise NetlistError(f"unexpected resistor line: {line}")
         name, plus, minus, body = words[:4]
         if plus == minus:
             continue
         values = parameters(words[at + 1:])
+
+        # The generator's fixed widths come as a model suffix with no w
+        if model.group(1):
+            values.setdefault("w", f"{model.group(1)}.{model.group(2)}")
         try:
             w, l = float(values["w"]), float(values["l"])
             count = int(values.get("m", "1"))

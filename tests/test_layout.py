@@ -54,6 +54,11 @@ class Merge(unittest.TestCase):
     def test_shorted_dummy_has_none(self):
         self.assertNotIn("CswX2a", shares(self.text))
 
+    def test_width_from_model_suffix(self):
+        found = shares(merged_netlist.merge("pair", read("merge_schematic.sp"), read("merge_flat_suffix.spice")))
+        self.assertAlmostEqual(found["CswX0a"][2], 0.5, places=5)
+        self.assertAlmostEqual(found["CswX1b"][2], 2 * (1.41 + 41.91) / merged_netlist.SIDEWALL_EDGE_UM / 2, places=5)
+
     def test_corner_value(self):
         self.assertIn("sw_fox_poly_cap > 1.1 ? 10f : 9f", self.text)
 
@@ -66,6 +71,10 @@ class MergeFails(unittest.TestCase):
     def test_resistor_without_length_fails(self):
         with self.assertRaises(merged_netlist.NetlistError):
             merged_netlist.merge("pair", read("merge_schematic.sp"), read("merge_flat_garbled.spice"))
+
+    def test_unknown_poly_model_fails(self):
+        with self.assertRaises(merged_netlist.NetlistError):
+            merged_netlist.merge("pair", read("merge_schematic.sp"), read("merge_flat_unknown.spice"))
 
     def test_wrong_cell_fails(self):
         with self.assertRaises(merged_netlist.NetlistError):
