@@ -23,6 +23,7 @@ SETTLE_FARAD = 2e-12
 SUPPLY_OHM = 1.0e6
 GIGA_OHM = 1.0e9
 SLOW_CLOCK_FACTOR = 4
+EARLY_TRIALS = 2
 CMP_BAND = (0.2, 0.8)
 RESULT_BITS = ["flag2", "flag1", "flag0"] + [f"code{i}" for i in range(7, -1, -1)]
 # Log lines that void a run even when ngspice exits cleanly
@@ -184,10 +185,31 @@ def build_logic(folder):
     return target
 
 
+def channel_sources(vdd, clock=()):
+    """Source lines and the latch start line that every channel deck holds.
+
+    The clock lines, if any, go between the supply and the common mode.
+    """
+    sources = [
+        "VSUP vdd_source 0 {vdd}",
+        "RSUP vdd_source vdd 0.5",
+        *clock,
+        "VVCM vcm_source 0 0.9",
+        "RVCM vcm_source vcm 1k",
+        "IREF iref 0 1.024u",
+        "RIREF iref 0 1G",
+    ]
+    latch = f".ic v(xchan.xcmp.la)={vdd:.4g} v(xchan.xcmp.lb)=0 v(xchan.xcmp.q)=0 v(xchan.xcmp.qb)={vdd:.4g}"
+    return sources, latch
+
+
 def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra="",
                     temp=None, vdd=None, csense_switch=None, period=PERIOD, *, edges):
     """A transient of the whole channel with the logic in the loop."""
     vdd_value = corner.vdd if vdd is None else vdd
+    clock = [f"VCLK clk_source 0 pulse(0 {{vdd}} {period / 2:.6g} 10n 10n {period / 2 - 10e-9:.6g} {period:.6g})",
+             "RCLK clk_source clk 1k"]
+    sources, latch = channel_sources(vdd_value, clock)
     lines = [
         "* oshen-ladder conversion",
         f".include {corner.header}",
@@ -204,14 +226,8 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
         f'.model ladder_sar_model d_cosim simulation="ivlng" sim_args=["{os.path.basename(logic)}"]',
         "",
         "* Supply, clock, common mode and reference current through real impedances",
-        "VSUP vdd_source 0 {vdd}",
-        "RSUP vdd_source vdd 0.5",
-        f"VCLK clk_source 0 pulse(0 {{vdd}} {period / 2:.6g} 10n 10n {period / 2 - 10e-9:.6g} {period:.6g})",
-        "RCLK clk_source clk 1k",
-        "VVCM vcm_source 0 0.9",
-        "RVCM vcm_source vcm 1k",
-        "IREF iref 0 1.024u",
-        "RIREF iref 0 1G",
+    ]
+    lines += sources + [
         "",
         "* Reset and start pulses",
         "VRST rst_source 0 pwl(0 0 0.2m 0 0.21m {vdd})",
@@ -251,7 +267,7 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
         "* Start the comparator's latches in one consistent state. With equal inputs at the",
         "* operating point the StrongARM latch sits balanced, and without noise it stays so",
         "* until the first reset, holding the set-reset latch's inputs at mid-rail.",
-        f".ic v(xchan.xcmp.la)={vdd_value:.4g} v(xchan.xcmp.lb)=0 v(xchan.xcmp.q)=0 v(xchan.xcmp.qb)={vdd_value:.4g}",
+        latch,
         "",
         "* KLU halves the solve time of this matrix against the default sparse solver.",
         "* XSPICE cuts trtol to 1 whenever a code model is present, which doubles the",
@@ -442,6 +458,7 @@ def control_sources(levels, period):
 
 def top_step_deck(corner, rsense, levels, analysis, extra):
     """The channel with its control pins driven by sources instead of the logic."""
+    sources, latch = channel_sources(corner.vdd)
     lines = [
         "* oshen-ladder top step",
         f".include {corner.header}",
@@ -450,12 +467,7 @@ def top_step_deck(corner, rsense, levels, analysis, extra):
         f".include {os.path.join(ROOT, 'benches', 'lib', 'logic_io.sp')}",
         "",
         "* Supply, common mode and reference current through real impedances",
-        "VSUP vdd_source 0 {vdd}",
-        "RSUP vdd_source vdd 0.5",
-        "VVCM vcm_source 0 0.9",
-        "RVCM vcm_source vcm 1k",
-        "IREF iref 0 1.024u",
-        "RIREF iref 0 1G",
+    ] + sources + [
         "",
         "* Sensor with the pin capacitance",
         f"RSENSOR sense 0 {rsense:.6g}",
@@ -469,7 +481,7 @@ def top_step_deck(corner, rsense, levels, analysis, extra):
         "+ enr eni selm sell enp ent selv oshen_ladder",
         "",
         "* Start the comparator's latches in one consistent state",
-        f".ic v(xchan.xcmp.la)={corner.vdd:.4g} v(xchan.xcmp.lb)=0 v(xchan.xcmp.q)=0 v(xchan.xcmp.qb)={corner.vdd:.4g}",
+        latch,
         "",
         ".options klu method=gear bypass=1",
     ] + analysis + [".control", "set num_threads=1", extra, ".endc", ".end", ""]
@@ -542,18 +554,48 @@ def mode_top_settle(corner, logic):
     ]
     deck = top_step_deck(corner, rsense, levels, analysis, "\n".join(lines))
     figures = run_deck(corner.folder, "top_step", deck, corner.vdd)
-    differences = []
-    for clock, (trial, keep) in enumerate(trials, 1):
+    senses, decisions = read_decisions(figures, len(trials), half)
+    for clock, ((trial, keep), sense, decided) in enumerate(zip(trials, senses, decisions), 1):
+        note = "" if decided == keep else ", against the settled value's decision"
+        print(f"decision {clock}: trial {trial}, SENSE {sense:.6f} V, "
+              f"{(sense - settled) * 1e3:+.3f} mV from settled, kept {int(decided)}{note}", flush=True)
+    late, worst = judge_top_step(trials, senses, decisions, settled)
+    print(f"late_diff_mv = {late * 1e3:.4f}")
+    print(f"worst_diff_mv = {worst * 1e3:.4f}")
+
+
+def read_decisions(figures, count, half):
+    """SENSE and the comparator's decision at each top-step decision."""
+    senses, decisions = [], []
+    for clock in range(1, count + 1):
         for key in (f"sense_{clock}", f"cmp_{clock}"):
             if key not in figures:
                 raise BenchError(f"the top-step deck printed no {key}")
-        difference = figures[f"sense_{clock}"] - settled
-        decided = figures[f"cmp_{clock}"] > half
-        note = "" if decided == keep else ", against the settled value's decision"
-        print(f"decision {clock}: trial {trial}, SENSE {figures[f'sense_{clock}']:.6f} V, "
-              f"{difference * 1e3:+.3f} mV from settled, kept {int(decided)}{note}", flush=True)
-        differences.append(difference)
-    print(f"worst_diff_mv = {worst_difference(differences) * 1e3:.4f}")
+            if not math.isfinite(figures[key]):
+                raise BenchError(f"the top-step deck printed {key} = {figures[key]}")
+        senses.append(figures[f"sense_{clock}"])
+        decisions.append(figures[f"cmp_{clock}"] > half)
+    return senses, decisions
+
+
+def judge_top_step(trials, senses, decisions, settled):
+    """Worst distance from the settled value from the third decision on, and of all decisions.
+
+    Every sensor that reaches the top step lies above 3 RP, so its first two
+    trials (VT/2 and 3/4 VT) must be kept; only the later ones can move a code.
+    """
+    if len(trials) <= EARLY_TRIALS or len(senses) != len(trials) or len(decisions) != len(trials):
+        raise BenchError(f"{len(senses)} decisions and {len(decisions)} comparator levels "
+                         f"against {len(trials)} trials")
+    for clock, ((trial, keep), decided) in enumerate(zip(trials[:EARLY_TRIALS], decisions), 1):
+        if not keep:
+            raise BenchError(f"the settled value does not keep decision {clock} (trial {trial}), "
+                             "so the sensor is not one that the top step reads")
+        if not decided:
+            raise BenchError(f"decision {clock} (trial {trial}) was not kept, "
+                             "though the settled value keeps it")
+    differences = [sense - settled for sense in senses]
+    return worst_difference(differences[EARLY_TRIALS:]), worst_difference(differences)
 
 
 def worst_difference(differences):

@@ -231,6 +231,79 @@ class TopStep(unittest.TestCase):
         self.assertEqual(range_map.ideal(112.5e6, rpt=10.24e6), (6, 234))
 
 
+class TopStepJudgement(unittest.TestCase):
+    # Code 232 keeps its first three trials, as 112.5 Mohm does at every corner
+    TRIALS = channel.sar_trials(232)
+    KEPT = [keep for _, keep in channel.sar_trials(232)]
+
+    def figures(self, senses, decisions, vdd=1.62):
+        printed = {}
+        for clock, (sense, decided) in enumerate(zip(senses, decisions), 1):
+            printed[f"sense_{clock}"] = sense
+            printed[f"cmp_{clock}"] = vdd if decided else 0.0
+        return printed
+
+    def test_known_answer(self):
+        # Early decisions 1.4 and 1.5 mV off, the later ones at most 0.3 mV
+        offsets = [1.4e-3, -1.5e-3, 0.3e-3, -0.2e-3, 0.1e-3, 0.0, -0.1e-3, 0.05e-3]
+        senses = [1.2 + offset for offset in offsets]
+        late, worst = channel.judge_top_step(self.TRIALS, senses, self.KEPT, 1.2)
+        self.assertAlmostEqual(late, 0.3e-3, delta=1e-9)
+        self.assertAlmostEqual(worst, 1.5e-3, delta=1e-9)
+
+    def test_late_worst_in_both_orders(self):
+        for offsets in ([0.0, 0.0, -0.6e-3, 0.4e-3, 0.0, 0.0, 0.0, 0.0],
+                        [0.0, 0.0, 0.4e-3, -0.6e-3, 0.0, 0.0, 0.0, 0.0],
+                        [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.4e-3, 0.6e-3]):
+            senses = [1.2 + offset for offset in offsets]
+            late, worst = channel.judge_top_step(self.TRIALS, senses, self.KEPT, 1.2)
+            self.assertAlmostEqual(late, 0.6e-3, delta=1e-9, msg=offsets)
+            self.assertAlmostEqual(worst, 0.6e-3, delta=1e-9, msg=offsets)
+
+    def test_first_or_second_decision_not_kept_fails(self):
+        for clock in (0, 1):
+            decisions = list(self.KEPT)
+            decisions[clock] = False
+            with self.assertRaises(channel.BenchError) as caught:
+                channel.judge_top_step(self.TRIALS, [1.2] * 8, decisions, 1.2)
+            self.assertIn(f"decision {clock + 1} ", str(caught.exception))
+
+    def test_settled_value_below_the_top_step_fails(self):
+        # Code 150 does not keep trial 192, whatever the comparator decided
+        with self.assertRaises(channel.BenchError):
+            channel.judge_top_step(channel.sar_trials(150), [1.2] * 8, [True] * 8, 1.2)
+
+    def test_late_decision_not_kept_is_only_reported(self):
+        decisions = list(self.KEPT)
+        decisions[3] = not decisions[3]
+        late, _ = channel.judge_top_step(self.TRIALS, [1.2] * 8, decisions, 1.2)
+        self.assertEqual(late, 0.0)
+
+    def test_decisions_read_from_figures(self):
+        senses = [1.2 + 1e-4 * clock for clock in range(8)]
+        read, decided = channel.read_decisions(self.figures(senses, self.KEPT), 8, 0.81)
+        self.assertEqual(read, senses)
+        self.assertEqual(decided, self.KEPT)
+
+    def test_missing_or_garbled_decision_fails(self):
+        printed = self.figures([1.2] * 8, self.KEPT)
+        del printed["sense_5"]
+        with self.assertRaises(channel.BenchError):
+            channel.read_decisions(printed, 8, 0.81)
+        text = "\n".join(f"bench_{key} = {value}" for key, value in self.figures([1.2] * 8, self.KEPT).items())
+        text = text.replace("bench_cmp_2 = 1.62", "bench_cmp_2 = high")
+        with self.assertRaises(channel.BenchError):
+            channel.read_decisions(channel.parse_figures(text), 8, 0.81)
+        printed = self.figures([1.2] * 8, self.KEPT)
+        printed["sense_3"] = math.nan
+        with self.assertRaises(channel.BenchError):
+            channel.read_decisions(printed, 8, 0.81)
+
+    def test_short_input_fails(self):
+        with self.assertRaises(channel.BenchError):
+            channel.judge_top_step(self.TRIALS, [1.2] * 7, self.KEPT[:7], 1.2)
+
+
 class SettleComparison(unittest.TestCase):
     def settle_output(self, first, second):
         """What the settle mode prints for two given results, with the deck stubbed out."""
