@@ -3,7 +3,7 @@
 import math
 
 # Nominal values at the typical corner, from operating points of the schematic
-# (rref and rpar with SENSE at 0.9 V, the IDAC with IOUT at 0.9 V)
+# (the reference array with its switches and SENSE at 0.9 V, the IDAC with IOUT at 0.9 V)
 RM_OHM = 1.0011e6       # RM with its select switch
 RL_OHM = 10.078e3       # RL with its select switch
 RP_OHM = 10.243e6       # RP with its ground switch

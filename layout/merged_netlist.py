@@ -8,9 +8,10 @@ USAGE = "usage: merged_netlist.py CELL SCHEMATIC FLAT OUT"
 
 # Sidewall of the kit's high poly, which neither its model nor Magic's extraction carries:
 # 9 fF for a 0.69 by 83.82 um unit (169.02 um of edge), 10 fF at the high-capacitance corner.
-# The kit's sw_fox_poly_cap is 1.19 there, 1 at typical and 0.81 at low.
+# signoff's capacitance check reads plain numbers only, so every corner takes the 10 fF,
+# which is exact at slow, where the top step settles slowest, and 1 fF high elsewhere.
 SIDEWALL_EDGE_UM = 2 * (0.69 + 83.82)
-SIDEWALL_PARAM = ".param sidewall_unit = {sw_fox_poly_cap > 1.1 ? 10f : 9f}"
+SIDEWALL_UNIT_FF = 10.0
 POLY_MODEL = re.compile(r"sky130_fd_pr__res_high_po(?:_(\d)p(\d\d))?$")
 
 
@@ -70,7 +71,7 @@ def sidewall_lines(device_lines):
             raise NetlistError(f"resistor without a readable w, l or m: {line}")
         share = 2 * (w + l) / SIDEWALL_EDGE_UM * count / 2
         for end, node in (("a", plus), ("b", minus)):
-            out.append(f"Csw{name}{end} {node} {body} {{sidewall_unit*{share:.6g}}}")
+            out.append(f"Csw{name}{end} {node} {body} {SIDEWALL_UNIT_FF * share:.6g}f")
     return out
 
 
@@ -110,8 +111,8 @@ def merge(cell, schematic_text, flat_text):
               f".subckt {cell} " + " ".join(ports)]
     out = header + body
     if sidewall:
-        out += ["", "* Estimated high-poly sidewall, which Magic does not extract, half at each end",
-                SIDEWALL_PARAM] + sidewall
+        out += ["", "* Estimated high-poly sidewall, which Magic does not extract, half at each end,",
+                f"* {SIDEWALL_UNIT_FF:g} fF for a 0.69 by 83.82 um unit"] + sidewall
     return "\n".join(out + [f".ends {cell}", ""])
 
 

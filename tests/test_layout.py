@@ -21,9 +21,10 @@ def shares(text):
     """Sidewall share of each capacitor, by name."""
     found = {}
     for line in text.splitlines():
-        match = re.match(r"(Csw\S+) (\S+) (\S+) \{sidewall_unit\*([0-9.e+-]+)\}$", line)
+        match = re.match(r"(Csw\S+) (\S+) (\S+) ([0-9.e+-]+)f$", line)
         if match:
-            found[match.group(1)] = (match.group(2), match.group(3), float(match.group(4)))
+            share = float(match.group(4)) / merged_netlist.SIDEWALL_UNIT_FF
+            found[match.group(1)] = (match.group(2), match.group(3), share)
     return found
 
 
@@ -59,8 +60,9 @@ class Merge(unittest.TestCase):
         self.assertAlmostEqual(found["CswX0a"][2], 0.5, places=5)
         self.assertAlmostEqual(found["CswX1b"][2], 2 * (1.41 + 41.91) / merged_netlist.SIDEWALL_EDGE_UM / 2, places=5)
 
-    def test_corner_value(self):
-        self.assertIn("sw_fox_poly_cap > 1.1 ? 10f : 9f", self.text)
+    def test_unit_value(self):
+        # Half of 10 fF at each end of one 0.69 by 83.82 um unit
+        self.assertIn("CswX0a A VSS 5f\n", self.text)
 
 
 class MergeFails(unittest.TestCase):
