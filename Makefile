@@ -67,6 +67,8 @@ extract-%: layout-%
 
 # Plot sizes in pixels
 PLOT_idac := 1200 920
+PLOT_refarray := 640 900
+PLOT_comparator := 500 1200
 
 layout-plot: $(DRAWN:%=plot-%)
 
@@ -74,8 +76,7 @@ plot-%: layout-%
 	$(PYTHON_EXE) doc/plot_layout.py $(BUILD)/layout/$*.gds doc/$*_layout.png $(or $(PLOT_$*),1200 900)
 
 signoff: logic extract
-	signoff run $(CONFIG)
-	signoff run signoff/idac.toml
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # Run the block benches at the crossed corners, outside CI
 crossings: logic extract

@@ -28,39 +28,97 @@ xdecp VDD vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 p
 * cascode bias, a 1.5 uA replica of one fold leg
 xcasrc vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcadiode vbn vbn fref VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcares fref VSS VSS sky130_fd_pr__res_high_po w=1 l=410
+* The kit draws high poly only at fixed widths, so each 1 um resistor is eight series units 1.41 um
+* wide at the same resistance at tt (130.4 kohm, 176.1 kohm). They use the kit's model of that width,
+* which is what the drawn units extract to.
+xcares_1 fref cares_1 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xcares_2 cares_1 cares_2 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xcares_3 cares_2 cares_3 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xcares_4 cares_3 cares_4 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xcares_5 cares_4 cares_5 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xcares_6 cares_5 cares_6 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xcares_7 cares_6 cares_7 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xcares_8 cares_7 VSS VSS sky130_fd_pr__res_high_po_1p41 l=69.76
 
 * first stage tails, 2 uA each, wide enough to stay saturated at 0.15 V
 xtailn tn IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtailp tp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Input pairs sized by the kit's matching constants for 0.33 mV (NMOS, 560 um2)
-* and 0.35 mV (PMOS, 1920 um2) of pair offset sigma
+* and 0.30 mV (PMOS, 2560 um2) of pair offset sigma. At 0.1 VDD and the fast corner the drawn
+* comparator read 0.52 mV with a 240 um PMOS pair and 0.50 mV with 320 um, so the pair is not the
+* largest term there.
 xinn oa INP tn VSS sky130_fd_pr__nfet_01v8_lvt w=70 l=8 ad=20.3 as=20.3 pd=140.58 ps=140.58
 xinnb ob inm tn VSS sky130_fd_pr__nfet_01v8_lvt w=70 l=8 ad=20.3 as=20.3 pd=140.58 ps=140.58
 * Wells tied to the tail remove body effect and bootstrap the gate capacitance
-xinp fa INP tp tp sky130_fd_pr__pfet_01v8_lvt w=240 l=8 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xinpb fb inm tp tp sky130_fd_pr__pfet_01v8_lvt w=240 l=8 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xinp fa INP tp tp sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xinpb fb inm tp tp sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.58 ps=640.58
 * Current switch takes the tail when both inputs are high, which stops the tail node and the wells
 * short of VDD and cuts their kick into SENSE in the top step. It keeps part of their step, because
 * the top step's hand-over needs it to speed SENSE's fall and the next trial does not.
 xcsw VSS VCM tp tp sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 um splits the kick most evenly between the first two top-step decisions
 
 * fold resistors, 0.2 V at 1.5 uA, and cascodes long because their offset reaches the input at 0.26x
-xfolda fa VSS VSS sky130_fd_pr__res_high_po w=1 l=410
-xfoldb fb VSS VSS sky130_fd_pr__res_high_po w=1 l=410
+* 1.41 um units, as for the cascode reference
+xfolda_1 fa folda_1 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfolda_2 folda_1 folda_2 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfolda_3 folda_2 folda_3 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfolda_4 folda_3 folda_4 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfolda_5 folda_4 folda_5 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfolda_6 folda_5 folda_6 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfolda_7 folda_6 folda_7 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfolda_8 folda_7 VSS VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfoldb_1 fb foldb_1 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfoldb_2 foldb_1 foldb_2 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfoldb_3 foldb_2 foldb_3 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfoldb_4 foldb_3 foldb_4 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfoldb_5 foldb_4 foldb_5 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfoldb_6 foldb_5 foldb_6 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfoldb_7 foldb_6 foldb_7 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+xfoldb_8 foldb_7 VSS VSS sky130_fd_pr__res_high_po_1p41 l=69.76
 xcasa oa vbn fa VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcasb ob vbn fb VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * loads, 0.45 V at 2.5 uA, which keeps the NMOS pair saturated up to an input at VDD
-xloada VDD oa VSS sky130_fd_pr__res_high_po w=1 l=554
-xloadb VDD ob VSS sky130_fd_pr__res_high_po w=1 l=554
+* 1.41 um units, as for the cascode reference
+xloada_1 VDD loada_1 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloada_2 loada_1 loada_2 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloada_3 loada_2 loada_3 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloada_4 loada_3 loada_4 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloada_5 loada_4 loada_5 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloada_6 loada_5 loada_6 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloada_7 loada_6 loada_7 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloada_8 loada_7 oa VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloadb_1 VDD loadb_1 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloadb_2 loadb_1 loadb_2 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloadb_3 loadb_2 loadb_3 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloadb_4 loadb_3 loadb_4 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloadb_5 loadb_4 loadb_5 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloadb_6 loadb_5 loadb_6 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloadb_7 loadb_6 loadb_7 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+xloadb_8 loadb_7 ob VSS sky130_fd_pr__res_high_po_1p41 l=94.58
 
 * second stage, 320 um2 pair for 0.27 mV before the first stage gain of 2 to 6, 300 kohm loads
 xtail2 t2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xin2a pa oa t2 VSS sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xin2b pb ob t2 VSS sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xload2a VDD pa VSS sky130_fd_pr__res_high_po w=0.69 l=637
-xload2b VDD pb VSS sky130_fd_pr__res_high_po w=0.69 l=637
+* Each load is eight series units, so that the pair can be interdigitated, at the resistance
+* of one 637 um unit (293.5 kohm at tt).
+xload2a_1 VDD load2a_1 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2a_2 load2a_1 load2a_2 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2a_3 load2a_2 load2a_3 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2a_4 load2a_3 load2a_4 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2a_5 load2a_4 load2a_5 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2a_6 load2a_5 load2a_6 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2a_7 load2a_6 load2a_7 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2a_8 load2a_7 pa VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2b_1 VDD load2b_1 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2b_2 load2b_1 load2b_2 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2b_3 load2b_2 load2b_3 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2b_4 load2b_3 load2b_4 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2b_5 load2b_4 load2b_5 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2b_6 load2b_5 load2b_6 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2b_7 load2b_6 load2b_7 VSS sky130_fd_pr__res_high_po_0p69 l=73.87
+xload2b_8 load2b_7 pb VSS sky130_fd_pr__res_high_po_0p69 l=73.87
 * Gate capacitors hold the latch inputs against the reset kick of its input channels
 xcapa VSS pa VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcapb VSS pb VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -104,11 +162,5 @@ xbnb qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42
 xobp OUT qb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xobn OUT qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimates
-cwinp INP VSS 20f
-cwinm inm VSS 20f
-cwoa oa VSS 5f
-cwob ob VSS 5f
-cwclk CLK VSS 10f
-cwout OUT VSS 5f
+* No wire, well or strap estimates: the extracted layout carries them, and LVS refuses ideal elements.
 .ends comparator

@@ -13,7 +13,8 @@ flatten ${cell}_flat
 load ${cell}_flat
 select top cell
 
-# Extract capacitance only
+# Extract capacitance only, with the .ext files in build/layout
+cd build/layout
 extract do local
 extract no resistance
 extract do aliases
@@ -25,5 +26,5 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge aggressive
-ext2spice -o build/layout/${cell}_flat.spice
+ext2spice -o ${cell}_flat.spice
 quit -noprompt
