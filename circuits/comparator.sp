@@ -28,17 +28,18 @@ xdecp VDD vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 p
 * cascode bias, a 1.5 uA replica of one fold leg
 xcasrc vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcadiode vbn vbn fref VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* The kit draws high poly only at fixed widths, so each 1 um resistor is eight series units 1.41 um
-* wide at the same resistance at tt (130.4 kohm, 176.1 kohm). They use the kit's model of that width,
-* which is what the drawn units extract to.
-xcares_1 fref cares_1 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xcares_2 cares_1 cares_2 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xcares_3 cares_2 cares_3 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xcares_4 cares_3 cares_4 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xcares_5 cares_4 cares_5 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xcares_6 cares_5 cares_6 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xcares_7 cares_6 cares_7 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xcares_8 cares_7 VSS VSS sky130_fd_pr__res_high_po_1p41 l=69.76
+* The kit draws high poly only at fixed widths, so each 1 um resistor is eight series units 2.85 um
+* wide at the same resistance at tt (130.8 kohm, 176.5 kohm). 2.85 um rather than 1.41 um, because
+* the fold and load pairs were the largest part of the offset at 0.1 VDD. The units use the kit's
+* model of that width, which is what the drawn units extract to.
+xcares_1 fref cares_1 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xcares_2 cares_1 cares_2 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xcares_3 cares_2 cares_3 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xcares_4 cares_3 cares_4 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xcares_5 cares_4 cares_5 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xcares_6 cares_5 cares_6 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xcares_7 cares_6 cares_7 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xcares_8 cares_7 VSS VSS sky130_fd_pr__res_high_po_2p85 l=142.24
 
 * first stage tails, 2 uA each, wide enough to stay saturated at 0.15 V
 xtailn tn IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -59,43 +60,43 @@ xinpb fb inm tp tp sky130_fd_pr__pfet_01v8_lvt w=320 l=8 ad=92.8 as=92.8 pd=640.
 xcsw VSS VCM tp tp sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 32 um splits the kick most evenly between the first two top-step decisions
 
 * fold resistors, 0.2 V at 1.5 uA, and cascodes long because their offset reaches the input at 0.26x
-* 1.41 um units, as for the cascode reference
-xfolda_1 fa folda_1 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfolda_2 folda_1 folda_2 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfolda_3 folda_2 folda_3 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfolda_4 folda_3 folda_4 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfolda_5 folda_4 folda_5 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfolda_6 folda_5 folda_6 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfolda_7 folda_6 folda_7 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfolda_8 folda_7 VSS VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfoldb_1 fb foldb_1 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfoldb_2 foldb_1 foldb_2 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfoldb_3 foldb_2 foldb_3 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfoldb_4 foldb_3 foldb_4 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfoldb_5 foldb_4 foldb_5 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfoldb_6 foldb_5 foldb_6 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfoldb_7 foldb_6 foldb_7 VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xfoldb_8 foldb_7 VSS VSS sky130_fd_pr__res_high_po_1p41 l=69.76
-xcasa oa vbn fa VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcasb ob vbn fb VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 2.85 um units, as for the cascode reference
+xfolda_1 fa folda_1 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfolda_2 folda_1 folda_2 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfolda_3 folda_2 folda_3 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfolda_4 folda_3 folda_4 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfolda_5 folda_4 folda_5 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfolda_6 folda_5 folda_6 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfolda_7 folda_6 folda_7 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfolda_8 folda_7 VSS VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfoldb_1 fb foldb_1 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfoldb_2 foldb_1 foldb_2 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfoldb_3 foldb_2 foldb_3 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfoldb_4 foldb_3 foldb_4 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfoldb_5 foldb_4 foldb_5 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfoldb_6 foldb_5 foldb_6 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfoldb_7 foldb_6 foldb_7 VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xfoldb_8 foldb_7 VSS VSS sky130_fd_pr__res_high_po_2p85 l=142.24
+xcasa oa vbn fa VSS sky130_fd_pr__nfet_01v8 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 640 um2, drawn as two fingers
+xcasb ob vbn fb VSS sky130_fd_pr__nfet_01v8 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * loads, 0.45 V at 2.5 uA, which keeps the NMOS pair saturated up to an input at VDD
-* 1.41 um units, as for the cascode reference
-xloada_1 VDD loada_1 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloada_2 loada_1 loada_2 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloada_3 loada_2 loada_3 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloada_4 loada_3 loada_4 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloada_5 loada_4 loada_5 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloada_6 loada_5 loada_6 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloada_7 loada_6 loada_7 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloada_8 loada_7 oa VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloadb_1 VDD loadb_1 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloadb_2 loadb_1 loadb_2 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloadb_3 loadb_2 loadb_3 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloadb_4 loadb_3 loadb_4 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloadb_5 loadb_4 loadb_5 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloadb_6 loadb_5 loadb_6 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloadb_7 loadb_6 loadb_7 VSS sky130_fd_pr__res_high_po_1p41 l=94.58
-xloadb_8 loadb_7 ob VSS sky130_fd_pr__res_high_po_1p41 l=94.58
+* 2.85 um units, as for the cascode reference
+xloada_1 VDD loada_1 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloada_2 loada_1 loada_2 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloada_3 loada_2 loada_3 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloada_4 loada_3 loada_4 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloada_5 loada_4 loada_5 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloada_6 loada_5 loada_6 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloada_7 loada_6 loada_7 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloada_8 loada_7 oa VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloadb_1 VDD loadb_1 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloadb_2 loadb_1 loadb_2 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloadb_3 loadb_2 loadb_3 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloadb_4 loadb_3 loadb_4 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloadb_5 loadb_4 loadb_5 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloadb_6 loadb_5 loadb_6 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloadb_7 loadb_6 loadb_7 VSS sky130_fd_pr__res_high_po_2p85 l=192.42
+xloadb_8 loadb_7 ob VSS sky130_fd_pr__res_high_po_2p85 l=192.42
 
 * second stage, 320 um2 pair for 0.27 mV before the first stage gain of 2 to 6, 300 kohm loads
 xtail2 t2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58

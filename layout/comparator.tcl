@@ -166,8 +166,8 @@ if {abs($pmos_finger_w * $pmos_fingers - 320) > 1e-6} {
 set units 8
 set fold_pattern [string_pattern $units]
 check_centroid "fold resistors" [list $fold_pattern]
-set fold_l 69.76
-set load_l 94.58
+set fold_l 142.24
+set load_l 192.42
 set load2_l 73.87
 set fold_a [string_nodes fa VSS folda $units]
 set fold_b [string_nodes fb VSS foldb $units]
@@ -178,26 +178,26 @@ set load2_b [string_nodes VDD pb load2b $units]
 set cares [string_nodes fref VSS cares $units]
 
 # The cascode reference string takes four units at each end of the fold pair's row.
-set res_1p41 sky130_fd_pr__res_high_po_1p41
+set res_2p85 sky130_fd_pr__res_high_po_2p85
 set res_0p69 sky130_fd_pr__res_high_po_0p69
 set cares_left {}
 set cares_right {}
 for {set k 0} {$k < $units} {incr k} {
     set from [lindex $cares $k]
     set to [lindex $cares [expr {$k + 1}]]
-    set unit [expr {$k % 2 ? [res xcaresC$k $res_1p41 1.41 $fold_l $to $from] : [res xcaresC$k $res_1p41 1.41 $fold_l $from $to]}]
+    set unit [expr {$k % 2 ? [res xcaresC$k $res_2p85 2.85 $fold_l $to $from] : [res xcaresC$k $res_2p85 2.85 $fold_l $from $to]}]
     if {$k < $units / 2} {
         lappend cares_left $unit
     } else {
         set cares_right [linsert $cares_right 0 $unit]
     }
 }
-set fold_row [concat $cares_left [string_units $fold_pattern $res_1p41 1.41 $fold_l xfold $fold_a $fold_b] $cares_right]
+set fold_row [concat $cares_left [string_units $fold_pattern $res_2p85 2.85 $fold_l xfold $fold_a $fold_b] $cares_right]
 
 # The second-stage loads take half their pattern at each side of the first-stage loads.
 set load_row [concat \
     [string_units [lrange $fold_pattern 0 7] $res_0p69 0.69 $load2_l xload2 $load2_a $load2_b] \
-    [string_units $fold_pattern $res_1p41 1.41 $load_l xload $load_a $load_b] \
+    [string_units $fold_pattern $res_2p85 2.85 $load_l xload $load_a $load_b] \
     [string_units [lrange $fold_pattern 8 15] $res_0p69 0.69 $load2_l xload2h [lrange $load2_a 4 end] [lrange $load2_b 4 end]]]
 
 # Rows from the bottom up
@@ -225,8 +225,10 @@ lappend rows [list "" [list \
     [mos xcapa $nfet 10 2 VSS pa VSS] \
     [mos xin2a1 $nfet 20 8 pa oa t2] \
     [mos xin2a2 $nfet 20 8 t2 oa pa] \
-    [mos xcasa $nfet 20 8 fa vbn oa] \
-    [mos xcasb $nfet 20 8 ob vbn fb] \
+    [mos xcasa1 $nfet 20 16 fa vbn oa] \
+    [mos xcasa2 $nfet 20 16 oa vbn fa] \
+    [mos xcasb2 $nfet 20 16 fb vbn ob] \
+    [mos xcasb1 $nfet 20 16 ob vbn fb] \
     [mos xin2b2 $nfet 20 8 pb ob t2] \
     [mos xin2b1 $nfet 20 8 t2 ob pb] \
     [mos xcapb $nfet 10 2 VSS pb VSS]]]
