@@ -524,7 +524,7 @@ def mode_top_settle(corner, logic):
     for key in ("settled_sense", "settled_vt"):
         if key not in figures:
             raise BenchError(f"the settled deck printed no {key}")
-    settled = figures["settled_sense"]
+    settled = settled_tap(figures["settled_sense"], figures["settled_vt"], corner.vdd)
     code = min(range_map.CODES - 1, int(range_map.CODES * settled / figures["settled_vt"]))
     trials = sar_trials(code)
     print(f"settled SENSE {settled:.6f} V, VT {figures['settled_vt']:.6f} V, top-step code {code}", flush=True)
@@ -562,6 +562,19 @@ def mode_top_settle(corner, logic):
     late, worst = judge_top_step(trials, senses, decisions, settled)
     print(f"late_diff_mv = {late * 1e3:.4f}")
     print(f"worst_diff_mv = {worst * 1e3:.4f}")
+
+
+def settled_tap(sense, vt, vdd):
+    """SENSE of the settled operating point, refused where it cannot be the divider's.
+
+    A gmin-stepped operating point can land on a false solution with SENSE above VT.
+    """
+    if not (math.isfinite(sense) and math.isfinite(vt)):
+        raise BenchError(f"the settled operating point is not finite: SENSE {sense}, VT {vt}")
+    if not 0.9 * vdd < vt <= vdd or not 0 < sense < vt:
+        raise BenchError(f"the settled operating point is not the top step's divider: "
+                         f"SENSE {sense:.4f} V, VT {vt:.4f} V at VDD {vdd:.4g} V")
+    return sense
 
 
 def read_decisions(figures, count, half):

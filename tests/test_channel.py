@@ -231,6 +231,23 @@ class TopStep(unittest.TestCase):
         self.assertEqual(range_map.ideal(112.5e6, rpt=10.24e6), (6, 234))
 
 
+class SettledTap(unittest.TestCase):
+    def test_divider_passes(self):
+        self.assertEqual(channel.settled_tap(1.4714, 1.6197, 1.62), 1.4714)
+
+    def test_sense_above_vt_fails(self):
+        with self.assertRaises(channel.BenchError):
+            channel.settled_tap(1.4339, 1.1671, 1.62)
+
+    def test_vt_far_below_supply_fails(self):
+        with self.assertRaises(channel.BenchError):
+            channel.settled_tap(0.5, 0.81, 1.62)
+
+    def test_not_finite_fails(self):
+        with self.assertRaises(channel.BenchError):
+            channel.settled_tap(float("nan"), 1.62, 1.62)
+
+
 class TopStepJudgement(unittest.TestCase):
     # Code 232 keeps its first three trials, as 112.5 Mohm does at every corner
     TRIALS = channel.sar_trials(232)
