@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases on paper. A second reading of the plan and the specification added cases 11 to 13. A later change to the plan (wider RDAC segments, RL and RM split into more units, a NOR set-reset latch behind inverters in the comparator, and device bypass in the channel benches) was reviewed the same way, with the specification and the changed plan only, and added cases 14 to 19. The top step for sensors above about 63 Mohm was reviewed the same way before it was built, with the specification, the changed plan and the built design's figures, and added cases T1 to T5. A review of the built design's netlists and benches added cases R1 to R8, each a weakness of a bench rather than of the plan. The table keeps each finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where no run covers a finding yet, the table says so.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases on paper. A second reading of the plan and the specification added cases 11 to 13. A later change to the plan (wider RDAC segments, RL and RM split into more units, a NOR set-reset latch behind inverters in the comparator, and device bypass in the channel benches) was reviewed the same way, with the specification and the changed plan only, and added cases 14 to 19. The top step for sensors above about 63 Mohm was reviewed the same way before it was built, with the specification, the changed plan and the built design's figures, and added cases T1 to T5. A review of the built design's netlists and benches added cases R1 to R8, each a weakness of a bench rather than of the plan. Drawing the comparator and the reference array was reviewed the same way before design work, with the built design's netlists and figures, and added cases D1 to D7 and three repairs of the landed design, P1 to P3. The table keeps each finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where no run covers a finding yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,53 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Comments that the files contradicted: bias.sp called its ratio exact, rdac.sp named 0.85 V as the tree's weakest level against 1.07 V in case 12, and the datasheet said that VCM sees gates only.
      - bias.sp says that its 244 units correct a drain-voltage difference at tt only. Simulation puts the tree's weakest level at 0.85 V at slow (43.4 us against 20.1 us at 1.07 V), so rdac.sp keeps 0.85 V and rdac_settle now runs both taps. VCM's DC load through the reference select is given in the datasheet.
      - ``rdac_settle`` (slow, both taps); ``vcm_load`` (fast, operating points, no row).
+   * - D1
+     - serious, then narrowed
+     - Top step, slow, 112.5 Mohm: the residual at a decision grows faster than C_SENSE, and the first two top-step decisions read 1.40 and 1.48 mV against the quarter-LSB line. Those two decisions are kept by every sensor that reaches the top step, and the decisions that can move a code read 0.34 mV.
+     - top_settle holds SENSE from the third decision on to an eighth of an LSB (0.8 mV at slow) and fails when either of the first two decisions is not kept. It still prints all eight. The comparator keeps its tail current switch.
+     - ``top_settle`` (slow, 112.5 Mohm) with every estimate in: 0.313 mV on the schematic with the well and strap estimates, 0.48 mV with the comparator and the array extracted (design notes, Top step on the drawn core).
+   * - D2
+     - serious
+     - The kit's high-poly model carries no sidewall and Magic extracts none, about 9 fF a unit that nothing simulated (1.5 to 2.4 pF on SENSE in the top step).
+     - While schematic, the array carried 9 fF a unit (10 fF at high capacitance), half at each end. The merged extraction of every drawn block (layout/merged_netlist.py) adds 10 fF for each 0.69 by 83.82 um unit, scaled by edge length, at every corner (design notes, Sidewall estimate as plain numbers).
+     - ``top_settle``, ``settle`` and ``gigaohm_top`` in the sign-off run, on the merged extractions.
+   * - D3
+     - serious
+     - A 30-sample sigma has a standard error of 13%, so comp_offset_low at 0.483 mV and RL against RM at 0.129% would fail some redraws with no physical change.
+     - The comparator's fold, load and cascode reference resistors are 2.85 um units and its cascodes 640 um2, which brought both edge offsets under 0.40 mV on the drawn comparator at every corner. The ratio rows run 100 samples.
+     - ``comp_offset_low`` and ``comp_offset_high`` (30 samples, every corner, extracted); ``rl_rm_spread`` (100 samples) and ``rp_rm_ratio`` (signoff/refarray.toml, 100 samples).
+   * - D4
+     - moderate
+     - LVS merges RP's 256 series units and compares the sum within 1%, so an RP of 254 to 258 units passes and moves every top-step code by up to 0.8%. The mismatch model has no position term, so a badly placed RL passes both ratio rows.
+     - layout/refarray.tcl asserts the unit count and centroid of RM, RL and RP and RP's chain, and stops the build otherwise. The array's own row holds RP against RM as the deviation from 10.24 with 3 sigma about it.
+     - The script's assertions in ``make layout``; ``rp_rm_ratio`` (tt, 100 samples, extracted) in signoff/refarray.toml.
+   * - D5
+     - moderate
+     - The PMOS pair's n-well on tp adds at least 0.58 pF that only an extraction shows, and no cheaper current switch or tail recovers it.
+     - The well estimate (0.58, then 0.93 and 1.24 pF as the plan grew) was carried on tp in the schematic before drawing. Magic extracts 1.23 pF on tp from the drawn well.
+     - ``top_settle`` with the estimate and then extracted (D1).
+   * - D6
+     - minor
+     - signoff's flat extraction makes every finger and dummy its own device, which more than doubled the IDAC's set-up time.
+     - Every drawn block is simulated from make extract's merged netlist (equal parallel devices with mult equal to m), which signoff matches against the schematic.
+     - The README's timing table (one conversion with the three drawn blocks extracted).
+   * - D7
+     - minor
+     - A 70 um NMOS pair in fingers of about 10 um cannot share a centroid in two rows, and the INP strap along the pairs was over its 50 fF line.
+     - The NMOS pair is 8 fingers of 8.75 um a side, the PMOS pair 16 of 20 um, each common-centroid in two rows with dummies. The INP strap's line is 100 fF. Magic puts about 170 fF of wiring on INP (233 fF with the fingers' own overlap), over that line, and top_settle carries it.
+     - ``comp_sweep`` and ``comp_offset`` on the extracted comparator; ``top_settle`` extracted.
+   * - P1
+     - minor
+     - The README said that a conversion rose from 64.6 s to 105.7 s of one core with the top step and that the cause was not looked into.
+     - Both trees were timed side by side in one run: 96.4 s before the top step and 99.3 s after (31.6 Mohm, tt), with the same 2,541 accepted time points. The rise came from the conditions of the two timings, and the README says so.
+     - The README's timing table.
+   * - P2
+     - minor
+     - The crossed-corner table predated the top step and the comparator benches' threshold search.
+     - ``make crossings`` was rerun on the drawn blocks, with two 112.5 Mohm conversions added at the poly crossings.
+     - ``make crossings`` (README, crossed corners).
+   * - P3
+     - minor
+     - benches/model.py had grown to 797 lines (its level-search deck builder alone 196), and channel.py's top-step deck repeated the conversion deck's supply, reference and latch lines.
+     - The model's code is split into block runs, level search, run and sweep files, and both channel decks take their common lines from one function. The decks written are byte-identical, and the model bench's 26 figures at tt did not move.
+     - ``model`` at tt before and after the split; ``make test``.

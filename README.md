@@ -1,6 +1,6 @@
 # oshen-ladder
 
-oshen-ladder is a resistive gas-sensor front end for SKY130. It reads a metal-oxide sensor wired from SENSE to ground, from 100 ohm to beyond 112.5 Mohm, and returns a 3-bit range flag and an 8-bit code. From 1 kohm to 10 Mohm the resistance that the code gives is within 8% after one gain trim, over 1.62 to 1.98 V and 0 to 70 C. The channel is built from the kit's 1.8 V transistors and its high-poly resistor, and the range-select logic is synthesizable SystemVerilog. The IDAC's unit array is drawn in Magic, and every channel bench simulates its extracted netlist. The other blocks are simulated from their schematics with estimated wire loads.
+oshen-ladder is a resistive gas-sensor front end for SKY130. It reads a metal-oxide sensor wired from SENSE to ground, from 100 ohm to beyond 112.5 Mohm, and returns a 3-bit range flag and an 8-bit code. From 1 kohm to 10 Mohm the resistance that the code gives is within 8% after one gain trim, over 1.62 to 1.98 V and 0 to 70 C. The channel is built from the kit's 1.8 V transistors and its high-poly resistor, and the range-select logic is synthesizable SystemVerilog. The comparator, the reference array (RM, RL and RP) and the IDAC's unit array are drawn in Magic, and every channel bench simulates their extracted netlists. The RDAC, the switch leaves, the bias mirror and the IDAC's steering are simulated from their schematics with estimated wire loads.
 
 ```
                  VDD
@@ -64,16 +64,16 @@ These commands do all the set-up on a fresh machine with the tools of the image 
 | `make flow` | takes the logic through the stock OpenROAD flow and prints its violations and slacks (about 3 minutes on 2 cores) |
 | `make sweep` | sweeps the real-number model from 100 ohm to 1 Gohm at each corner and writes the error per decade (about 10 minutes) |
 | `make slow-clock` | converts 31.6 Mohm and 112.5 Mohm at slow with a clock four times slower, as a settled reference for the codes at 1 kHz (a few minutes) |
-| `make layout` | draws the IDAC array into build/layout/idac.gds (a few seconds) |
-| `make extract` | extracts that GDS with equal parallel units merged, for the channel benches |
-| `make layout-plot`, `make flow-plot` | write doc/idac_layout.png and doc/logic_layout.png from the two GDS files |
-| `make crossings` | runs the block benches at the crossed corners, outside CI (about 10 minutes on 6 cores) |
+| `make layout` | draws the comparator, the reference array and the IDAC array into build/layout/ (a few seconds each; `make layout-comparator` draws one) |
+| `make extract` | extracts each GDS with equal parallel devices merged and the poly sidewall estimate added, for the channel benches |
+| `make layout-plot`, `make flow-plot` | write doc/comparator_layout.png, doc/refarray_layout.png, doc/idac_layout.png and doc/logic_layout.png from their GDS files |
+| `make crossings` | runs the block benches at the crossed corners, outside CI (about 20 minutes on 6 cores) |
 
-`make signoff` runs the whole sign-off of both configurations, as CI does. Any `signoff sim signoff/oshen_ladder.toml BENCH --corner CORNER` runs one bench at one corner while you work.
+`make signoff` runs the whole sign-off of every configuration, as CI does. Any `signoff sim signoff/oshen_ladder.toml BENCH --corner CORNER` runs one bench at one corner while you work.
 
 ### Sign-off
 
-The project needs the `signoff` command of the machine image. It simulates every bench of `signoff/oshen_ladder.toml` at each corner, holds each figure to the specification's limits in `signoff/oshen_ladder.limits.toml` (a locked copy, never edited), and ends with one verdict line. `signoff/idac.toml` does the same for the drawn IDAC array alone, with DRC, LVS and extraction, against `signoff/idac.limits.toml`. Only a last line of `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. The last CI run ended in SIGNOFF PASS for both configurations, with every row met, the 112.5 Mohm stretch row included.
+The project needs the `signoff` command of the machine image. It simulates every bench of `signoff/oshen_ladder.toml` at each corner, holds each figure to the specification's limits in `signoff/oshen_ladder.limits.toml` (a locked copy, never edited), and ends with one verdict line. `signoff/comparator.toml`, `signoff/refarray.toml` and `signoff/idac.toml` do the same for each drawn block alone, with DRC, LVS and extraction, against their own locked limits. Only a last line of `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. The last CI run ended in SIGNOFF PASS for both configurations, with every row met, the 112.5 Mohm stretch row included.
 
 ### Planted faults
 
@@ -84,7 +84,8 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | `idac_bit2_gate` | bit 2's steering switch takes its gate from bit 3's inverter (circuits/idac_steer.sp) | `idac_drop` at every corner, in signoff/oshen_ladder.toml |
 | `idac_swapped_drains` | every unit's mirror drain and cascode drain go to each other's tracks (layout/idac.tcl) | `lvs`, in signoff/idac.toml |
 | `logic_top_start` | the hand-over to the top step is compared with 251 instead of 252 (rtl/ladder_sar.sv), so coarse code 251 runs the top step | `logic_bench`, in signoff/oshen_ladder.toml |
-| `rref_rl_unit` | four of RL's sixteen parallel strings are left out (circuits/rref.sp), so RL reads 13.4 kohm and the trim against RM cannot correct it | `model_spot` (the model at 3.16 and 31.6 kohm) at every corner, in signoff/oshen_ladder.toml |
+| `rl_select_width` | RL's select switch is drawn at RM's 4 um instead of 50 um (circuits/refsw.sp), which adds 1.0 to 1.4 kohm to RL, and the trim against RM cannot correct it | `model_spot` (the model at 3.16 and 31.6 kohm) at every corner, in signoff/oshen_ladder.toml |
+| `comparator_latch_gates` | in one half of the StrongARM the cross-coupled NMOS and PMOS have gate and drain exchanged (layout/comparator.tcl) | `lvs`, in signoff/comparator.toml |
 
 ## How it works
 
@@ -105,34 +106,55 @@ In the divider steps (coarse, low and top) a bit is kept when SENSE is above the
 
 | block | file | contents |
 |---|---|---|
-| rdac | `circuits/rdac.sp` | 256 equal high-poly segments (5.73 by 67.69 um, 1.0 Mohm in all) and an 8-level tree of 1 um switches, NMOS-only in the bottom quarter and PMOS-only in the top quarter. Generated by `circuits/gen/strings.py` |
-| rref | `circuits/rref.sp` | 20 um PMOS top switch with pull-down, RM (two strings of 50 units of 40 kohm in parallel) and RL (16 strings of four units in parallel), each with a high-threshold PMOS select switch at the VT side |
-| rpar | `circuits/rpar.sp` | RP, 256 units in series, with an NMOS switch at the ground end (high step) and a 4 by 1 um high-threshold PMOS switch to VT (top step) with its own inverter. Generated by `circuits/gen/strings.py` |
+| rdac | `circuits/rdac.sp` | 256 equal high-poly segments (5.73 by 67.69 um, 1.0 Mohm in all) and an 8-level tree of 2 um switches, NMOS-only in the bottom quarter and PMOS-only in the top quarter. Generated by `circuits/gen/strings.py` |
+| refarray | `circuits/refarray.sp`, `layout/refarray.tcl` | drawn array of every 40 kohm unit (0.69 by 83.82 um): RM (two strings of 50 in parallel), RL (16 strings of four in parallel) and RP (256 in series), on one centroid in a ring of dummies. Generated by `circuits/gen/strings.py` |
+| refsw | `circuits/refsw.sp` | 20 um PMOS top switch with pull-down (ENR), and the high-threshold PMOS select switches of RM and RL at the VT side, with their inverters |
+| rpsw | `circuits/rpsw.sp` | RP's NMOS switch to ground (ENP, high step) and its 4 by 1 um high-threshold PMOS switch to VT (ENT, top step) with its own inverter. Generated by `circuits/gen/strings.py` |
 | idac | `circuits/idac.sp`, `layout/idac.tcl` | drawn unit array: a 128-unit reference leg and eight binary-weighted bits of 1.2 by 6 um PMOS mirror units with 1.5 by 1.5 um cascodes, 8 nA per unit |
 | idac_steer | `circuits/idac_steer.sp` | the IDAC's bit switches and dumps (unused current goes to ground), enable, cascode bias leg and IREF pin |
 | bias | `circuits/bias.sp` | 244 units of the IDAC geometry on VBP, 2.0 uA into the comparator |
-| comparator | `circuits/comparator.sp` | reference select (VDAC or VCM), folded preamplifier with low-threshold NMOS (70 by 8 um) and PMOS (240 by 8 um) pairs, second gain stage, StrongARM latch, and inverters into a NOR SR latch |
+| comparator | `circuits/comparator.sp`, `layout/comparator.tcl` | drawn: reference select (VDAC or VCM), folded preamplifier with low-threshold NMOS (70 by 8 um) and PMOS (320 by 8 um) pairs and 2.85 um poly fold and load resistors, second gain stage, StrongARM latch, and inverters into a NOR SR latch |
 | oshen_ladder | `circuits/oshen_ladder.sp` | top level of the channel with its inter-block wire estimates |
 | ladder_sar | `rtl/ladder_sar.sv` | range-select SAR logic |
 | model | `model/oshen_ladder_model.sv` | real-number model of the channel around the same logic, with parameters from block simulations at each corner |
 
 The pins, the range map, the trim procedure and the accuracy per decade are in the datasheet (doc/datasheet.md).
 
-## IDAC layout
+## Drawn blocks
 
-The IDAC's unit array is drawn by `layout/idac.tcl`, a Magic script that places the kit's generated PMOS devices and draws the array's own routing. `make layout` writes build/layout/idac.gds. The bit switches, the cascode bias leg and the IREF pin stay schematic, in the leaf `idac_steer`.
+Three blocks are drawn by Magic scripts in `layout/` that place the kit's generated devices and draw their own routing, and `make layout` writes each GDS into build/layout/. Each script asserts its own unit or finger counts and centroids and stops the build when one is wrong. Each block has a sign-off configuration of its own (signoff/comparator.toml, signoff/refarray.toml, signoff/idac.toml) with DRC in KLayout and Magic, LVS and one row on the block alone, and the channel's configuration gives all three their layout keys, so every channel bench simulates them extracted.
+
+| block | size | devices | own row | configuration |
+|---|---|---|---|---|
+| comparator | 206.7 by 626.8 um, 129,551 um2 | 54 transistors and 56 poly units in the schematic, the input pairs in fingers with dummies | `comp_offset`, 30 samples at tt | signoff/comparator.toml |
+| reference array | 259.6 by 367.5 um, 95,515 um2 | 420 units and 428 dummies | `rp_rm_ratio`, 100 samples at tt | signoff/refarray.toml |
+| IDAC unit array | 156.6 by 118.2 um | 766 units and 92 dummies | `idac_drop` | signoff/idac.toml |
+
+### Comparator
+
+![Comparator](doc/comparator_layout.png)
+
+The input pairs are split into equal fingers, common-centroid in two rows each with a dummy finger at each end of each row: the NMOS pair as 8 fingers of 8.75 um a side, the PMOS pair as 16 fingers of 20 um. The PMOS pair and the tail current switch share one n-well on tp (10,307 um2, which Magic extracts as 1.23 pF), with the switch's fingers on the well's centre line. The fold, load and cascode-reference resistors are 2.85 um high-poly units and the second-stage loads 0.69 um units, eight in series each, interdigitated in pairs. The StrongARM, its inverters and the set-reset latch are mirrored about the pairs' axis, and every row has tap strips above and below it. Every port and the inner nets that the benches probe or set (la, lb, q, qb, pa, pb) are labelled in the top cell.
+
+### Reference array
+
+![Reference array](doc/refarray_layout.png)
+
+The array holds RM, RL and RP from one 0.69 by 83.82 um unit in four rows of 212 columns at a 1.2 um pitch, and each active column holds two units in series. The left half interleaves 64 columns of RP, 25 of RM and 8 adjacent pairs of RL, and the right half mirrors it with RM's two strings exchanged, so that all three strings have their centroid on the array's centre. A ring of dummy units on VSS closes the array inside a substrate ring. Metal runs only in the channels between the rows, so no wire crosses a unit's body.
+
+### IDAC unit array
 
 ![IDAC unit array](doc/idac_layout.png)
 
-The plot is written by `make layout-plot` (doc/plot_layout.py) from the GDS that `make layout` builds.
-
 Each of the 17 by 23 places holds one mirror unit (1.2 by 6 um) with its cascode (1.5 by 1.5 um) below it, at a pitch of 7.0 by 4.6 um. The map of legs to places is built in the script, which checks that every leg has its unit count and that its centroid falls on the centre place. Bit 0 sits on the centre, the reference leg and bit 7 form a checkerboard in the outer rows, and the lower half is the upper half turned through 180 degrees. The eight spare places and one ring round the array are dummy units, with gate, source and drain on VDD. Every unit has an n-well tap beside its cascode, and the array is closed by an n-well tap ring on VDD and a substrate ring on VSS. VDD runs down every column on metal 1, each row carries metal-2 tracks for VBP, VBC and its own Y and X nets, and the tracks end on metal-3 buses at both sides.
 
-The size, DRC, LVS and current-drop figures of the array are in the datasheet.
+The bit switches, the cascode bias leg and the IREF pin stay schematic, in the leaf `idac_steer`. In signoff/idac.toml the idac_drop bench takes idac_steer and bias as schematic subcircuits, and signoff notes the bench's own NMOS load as a kit device in no layout. That run simulates no mismatch.
 
-In signoff/idac.toml the idac_drop bench takes idac_steer and bias as schematic subcircuits (its `[spice] include`), because that configuration judges the drawn array alone, and signoff notes the bench's own NMOS load as a kit device in no layout. That run simulates no mismatch.
+### Merged extraction
 
-The channel's benches simulate the extracted array too. signoff's own extraction is flat, with every unit and dummy its own device, and it more than doubled the set-up time of a conversion. `make extract` therefore extracts the same GDS with equal parallel units merged (19 devices, with the same 174 capacitors), as LVS compares them, and gives each merged device a mult equal to its count, so that a mismatch sample still draws every leg as that many separate units. In the sign-off run signoff extracts the GDS itself as well and matches the merged netlist against the schematic with netgen before it simulates it (its log is in build/signoff/oshen_ladder/cells/idac/given). The merged netlist holds the same 4,569 fF as Magic's flat one.
+signoff's own extraction is flat, with every finger, unit and dummy its own device, and the flat IDAC alone more than doubled the set-up time of a conversion. `make extract` therefore extracts each GDS with equal parallel devices merged, as LVS compares them, and gives each merged device a mult equal to its count, so that a mismatch sample still draws it as that many separate devices (`layout/extract.tcl` and `layout/merged_netlist.py`). Neither the kit's high-poly model nor Magic carries the sidewall capacitance of a poly unit, so the netlist writer adds an estimate beside every high-poly device, half at each end: 10 fF for a 0.69 by 83.82 um unit, scaled by the unit's edge length. That is the kit's perimeter figure at the high-capacitance corner, and it stands at every corner because signoff reads only plain capacitance values (design notes, section Sidewall estimate as plain numbers). In the sign-off run signoff extracts each GDS itself as well and matches the merged netlist against the schematic with netgen before it simulates it.
+
+The plots are written by `make layout-plot` (doc/plot_layout.py) from the GDS files that `make layout` builds.
 
 ## Error budget
 
@@ -157,53 +179,58 @@ The architecture's error budget gives 0.2% to RDAC INL and 0.15% to RL against R
 
 The three sign-off corners pair slow devices with cold, low supply and high poly, and fast devices with hot, high supply and low poly. The specification's ranges allow other combinations too, and `make crossings` runs each block's shortest bench once at nine of them, outside CI (crossings/crossings.toml). The slow and fast crossings keep the poly of their own sign-off corner, so each differs from it in one quantity. The skewed corners sf and fs use typical poly. The poly is crossed with the devices at the supply and temperature where each is hardest: high poly with ff devices at 1.98 V and 70 C, where leakage is largest, and low poly with ss devices at 1.62 V and 0 C, where headroom is smallest.
 
-The table comes from one run of `make crossings` before the top step was added and before the comparator benches were changed to their threshold search and tight tolerances (10 minutes on 6 cores, SIGNOFF PASS), with the extracted IDAC array. It was not rerun on the present sources, so its comp_sweep column still holds the old ramp's figures, which were partly numerical (design notes, section Default tolerances decided the comparator). The IDAC drop there is taken at each crossing's own supply and temperature, not at 1.62 V and 0 C. The three conversions come from the same run.
+The table comes from one run of `make crossings` on the present circuits with the comparator, the reference array and the IDAC array extracted (about 20 minutes on 6 cores), except that the RDAC tree's switches were still 1 um wide. That run ended in SIGNOFF FAIL on one row: rdac_settle read 51.2 us at ss with low poly, 1.62 V and 0 C, against 50 us. With the tree's switches at 2 um that crossing reads 30.8 us (`signoff sim crossings/crossings.toml rdac_settle --corner ss_1v62_0c_polylow`), and the locked slow corner 34.4 us against 54.1 us before (design notes, section RDAC settling into the drawn comparator). The other crossings were not rerun with the 2 um switches. The IDAC drop is taken at each crossing's own supply and temperature, not at 1.62 V and 0 C.
 
-| crossing | rdac_settle (at most 50 us) | rref_leak (at most 0.9 nA) | idac_drop (below 2%) | comp_sweep (at most 1 mV) |
+| crossing | rdac_settle (at most 50 us), 1 um tree | rref_leak (at most 0.9 nA) | idac_drop (below 2%) | comp_sweep (at most 1 mV) |
 |---|---|---|---|---|
-| ss, 1.62 V, 70 C | 9.69 us | 0.0019 nA | 0.0039% | 0.12 mV |
-| ff, 1.62 V, 70 C | 5.96 us | 0.0071 nA | 0.0048% | 0.28 mV at 0 V |
-| ff, 1.98 V, 0 C | 5.71 us | -0.0015 nA | 0.0006% | 0.12 mV |
-| sf, 1.62 V, 0 C | 9.41 us | -0.0012 nA | 0.0017% | 0.52 mV at 0.05 to 0.1 VDD |
-| sf, 1.98 V, 70 C | 7.60 us | -0.0014 nA | 0.0007% | 0.24 mV at 0 V |
-| fs, 1.62 V, 0 C | 7.64 us | -0.0012 nA | 0.0044% | 0.08 mV |
-| fs, 1.98 V, 70 C | 7.72 us | 0.0118 nA | 0.0019% | 0.04 mV |
-| ff, high poly, 1.98 V, 70 C | 9.36 us | 0.0085 nA | 0.0015% | 0.40 mV at 0 V |
-| ss, low poly, 1.62 V, 0 C | 7.64 us | -0.0013 nA | 0.0024% | 0.08 mV |
+| ss, 1.62 V, 70 C | 27.5 us | 0.0018 nA | 0.0039% | 0.033 mV |
+| ff, 1.62 V, 70 C | 21.2 us | 0.0043 nA | 0.0048% | 0.072 mV |
+| ff, 1.98 V, 0 C | 17.1 us | -0.0018 nA | 0.0006% | 0.049 mV |
+| sf, 1.62 V, 0 C | 26.3 us | -0.0014 nA | 0.0017% | 0.014 mV |
+| sf, 1.98 V, 70 C | 19.0 us | -0.0017 nA | 0.0007% | 0.045 mV |
+| fs, 1.62 V, 0 C | 27.0 us | -0.0015 nA | 0.0044% | 0.045 mV |
+| fs, 1.98 V, 70 C | 19.7 us | 0.0071 nA | 0.0019% | 0.38 mV at 0 V |
+| ff, high poly, 1.98 V, 70 C | 20.3 us | 0.0028 nA | 0.0015% | 0.21 mV |
+| ss, low poly, 1.62 V, 0 C | 51.2 us, missed (30.8 us with the 2 um tree) | -0.0013 nA | 0.0024% | 0.010 mV |
 
-Every block meets its row at every crossing. The comparator missed at fs, 1.98 V and 70 C with its earlier NAND set-reset latch, which the StrongARM outputs drove directly: with both inputs near 0 V the low-threshold PMOS pair kept only about 23 mV above the fold, and the latch's state-dependent load made the comparator repeat its last decision over more than 2 mV. With inverters between the StrongARM and a NOR set-reset latch it reads 0.04 mV there, and comp_sweep now decides at every level of ss, 1.62 V, 70 C and ff, 1.98 V, 0 C with its own 1 us step, where it gave no figure before (design notes, section Comparator held its last decision at fs, 1.98 V, 70 C).
+The bench settles both the tap nearest 0.85 V and the one nearest 1.07 V, and the 0.85 V tap is the slower at every crossing, as at the slow corner. The comparator's largest decision error, 0.38 mV at fs, 1.98 V and 70 C with both inputs at 0 V, is the drawn comparator's systematic offset at its lower edge, which the earlier schematic did not have (design notes, section Edge offsets on the drawn comparator).
 
-The whole channel converts at fs, 1.98 V and 70 C in each step, within one code of the nominal range map:
+The whole channel converts at fs, 1.98 V and 70 C in each step within one code of the nominal range map, and 112.5 Mohm converts in the top step at both poly crossings:
 
-| sensor | step and flag | code | code error | clocks |
-|---|---|---|---|---|
-| 3.16 kohm | low, 1 | 60 | 1 LSB | 16 |
-| 316 kohm | coarse, 3 | 60 | 1 LSB | 8 |
-| 31.6 Mohm | high, 5 | 14 | 0 LSB | 16 |
+| crossing | sensor | step and flag | code | nominal code | clocks |
+|---|---|---|---|---|---|
+| fs, 1.98 V, 70 C | 3.16 kohm | low, 1 | 60 | 61 | 16 |
+| fs, 1.98 V, 70 C | 316 kohm | coarse, 3 | 60 | 61 | 8 |
+| fs, 1.98 V, 70 C | 31.6 Mohm | high, 5 | 14 | 14 | 16 |
+| ff, high poly, 1.98 V, 70 C | 112.5 Mohm | top, 6 | 231 | 234 | 16 |
+| ss, low poly, 1.62 V, 0 C | 112.5 Mohm | top, 6 | 238 | 234 | 16 |
+
+The nominal code is that of the typical range map without a trim. At the two poly crossings the untrimmed estimates read 96.8 and 139.6 Mohm, because RP there is about 16% above and 19% below its typical value, which the gain trim at the part's own poly removes, as it does at the slow and fast corners.
 
 ## Timing
 
 | quantity | value | measured by |
 |---|---|---|
-| one two-step conversion (31.6 Mohm, tt, 16 clocks, high step), extracted IDAC | 105.7 s of one core, over the 90 s budget (64.6 s before the top step) | `signoff sim signoff/oshen_ladder.toml convert --corner tt --at rsense=31.6Meg`, CPU time that benches/channel.py prints for each ngspice run |
-| one top-step conversion (112.5 Mohm, tt, 16 clocks), extracted IDAC | 104.5 s of one core | the same, with `rsense=112.5Meg` |
-| the model bench at one corner (block simulations, level search, six conversions) | about 7 to 9 minutes of wall time, 70% of it the six conversions | `signoff sim signoff/oshen_ladder.toml model --corner tt` |
+| one two-step conversion (31.6 Mohm, tt, 16 clocks, high step), comparator, reference array and IDAC array extracted | 127.5 s of one core, over the 90 s budget | `signoff sim signoff/oshen_ladder.toml convert --corner tt --at rsense=31.6Meg`, CPU time that benches/channel.py prints for each ngspice run |
+| the same conversion with the IDAC array alone extracted (commit ce1918e), in the same run | 107.0 s of one core | the same command in a copy of that commit, started at the same moment |
+| the same conversion before and after the top step (commits 4b89d1b and 7076781), side by side in one run | 96.4 s and 99.3 s of one core | the same command in two copies, started at the same moment |
+| the model bench at one corner (block simulations, level search, six conversions) | about 10.5 minutes of wall time with the reference array extracted | `signoff sim signoff/oshen_ladder.toml model --corner tt` |
 | `make sweep`, three corners one after another | about 10 minutes | `make sweep` |
 | the logic through the stock flow | 209 s wall, 264 s of CPU on 2 cores | `make flow` |
-| whole CI on 8 cores | 39.8 minutes, of which 35.1 minutes are the rows of signoff/oshen_ladder.toml and 3.9 minutes its planted faults (36.6 minutes in the run before, with the comparator's edge offsets at tt alone) | `.ci/run` on a clean clone of commit c33891e |
+| whole CI on 8 cores | CI_MINUTES | `.ci/run` on a clean clone of commit CI_COMMIT |
 
-The conversion time is the CPU time that the operating system counts for the ngspice process, because ngspice's own `rusage` prints only the elapsed time, which grows with the load on the machine. The two conversions were timed together on an otherwise idle machine, after the top step, the CMP check at each clock edge and the comparator's current switch went in. The two-step conversion took 64.6 s before those changes, timed while CI ran on the other cores, and the cause of the increase was not looked into, so the 90 s budget of the architecture is missed and recorded here. Most of it is the evaluation of the channel's MOSFETs at every Newton iteration, and the channel decks let ngspice bypass the devices that have settled (design notes, section Device bypass in the channel benches).
+The conversion time is the CPU time that the operating system counts for the ngspice process, because ngspice's own `rusage` prints only the elapsed time. Even CPU time grows with the load on the machine, so two trees are compared only when they run side by side. The two drawn blocks add 19% to a conversion (the same code, 14, in both runs, with all eight cores busy). Before and after the top step the same conversion took 96.4 and 99.3 s with 2,542 and 2,541 accepted time points, so the top step itself costs about 3%. The rise from 64.6 to 105.7 s that the earlier timings showed came from the conditions of those two timings, which ran hours apart on differently loaded machines, not from the change. The 90 s budget of the architecture is missed and recorded here. Most of the time is the evaluation of the channel's MOSFETs at every Newton iteration, and the channel decks let ngspice bypass the devices that have settled (design notes, section Device bypass in the channel benches).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, the top level, and the generator of the string netlists |
-| `layout/` | the Magic scripts that draw the IDAC array and extract it merged |
+| `layout/` | the Magic scripts that draw the comparator, the reference array and the IDAC array, the merged extraction and its netlist writer |
 | `rtl/` | the range-select logic |
 | `model/` | the real-number model of the channel and its conversion testbench |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and script for the logic |
-| `benches/` | one ngspice deck per block figure; `channel.py` runs the whole channel with the logic in Icarus through d_cosim, `model.py` extracts the model's parameters and runs it, and `logic.py` runs the logic's testbench and reset test |
+| `benches/` | one ngspice deck per block figure; `channel.py` runs the whole channel with the logic in Icarus through d_cosim, `model.py` with `model_blocks.py`, `model_levels.py`, `model_run.py` and `model_sweep.py` extracts the model's parameters and runs it, and `logic.py` runs the logic's testbench and reset test |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossed corners, which CI does not run |
 | `tests/` | tests of the measurement code (`tests/run.py`) and the planted faults (`tests/faults/`) |

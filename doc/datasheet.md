@@ -122,7 +122,7 @@ The trim decides at mid-rail, where both input pairs of the comparator conduct, 
 
 ## Accuracy
 
-The resistance error is (estimate - Rs) / Rs after the trim above, with each corner trimmed on its own process at 27 C and 1.8 V. The specification's points are simulated on transistors, with the IDAC array extracted from its layout and every other block as its schematic, by the `accuracy` bench of the sign-off run:
+The resistance error is (estimate - Rs) / Rs after the trim above, with each corner trimmed on its own process at 27 C and 1.8 V. The specification's points are simulated on transistors, with the comparator, the reference array and the IDAC array extracted from their layouts and every other block as its schematic, by the `accuracy` bench of the sign-off run:
 
 | sensor | tt | slow | fast | worst corner |
 |---|---|---|---|---|
@@ -197,13 +197,23 @@ The plot shows the decision error of `comp_sweep` at each input level and corner
 
 The offset benches drive each input through the impedance that it sees in the channel: the RDAC tap (up to 260 kohm) on the reference side, and the divider with the pin's 5 pF on SENSE (up to 9.2 Mohm in the top step). The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient: the bench takes the output noise of the second stage with the latch in reset from .noise, integrates it from 1 Hz to 10 GHz, where the stages' own poles set the band, and divides by the gain. An inverter on each StrongARM output drives the set-reset latch, so that the latch's state does not load the StrongARM and the comparator does not repeat its previous decision over a band of input. A PMOS current switch with its gate at VCM takes the tail of the PMOS pair once both inputs are high, which holds the pair's tail and wells short of VDD and so limits their kick into SENSE in the top step.
 
-## IDAC layout
+## Drawn blocks
 
-The IDAC's unit array is drawn in Magic (`layout/idac.tcl`), and every channel bench simulates its extracted netlist. The bit switches, the cascode bias leg and the IREF pin are not drawn yet.
+The comparator, the reference array and the IDAC's unit array are drawn in Magic (`layout/comparator.tcl`, `layout/refarray.tcl`, `layout/idac.tcl`), and every channel bench simulates their extracted netlists, with equal parallel devices merged and an estimated sidewall capacitance beside each high-poly unit. Each block is signed off alone by its own configuration. The RDAC, the switch leaves (refsw, rpsw, idac_steer) and the bias mirror are not drawn yet.
+
+| block | size | DRC (KLayout and Magic), LVS | own row | command |
+|---|---|---|---|---|
+| comparator | 206.7 by 626.8 um (129,551 um2), 4,315 fF of extracted wiring with the sidewall estimate | no error, match | offset sigma at mid-rail, 30 samples at tt, at most 4 mV: 0.299 mV | `signoff run signoff/comparator.toml` |
+| reference array | 259.6 by 367.5 um (95,515 um2), 420 units and 428 dummies | no error, match | RP against RM, deviation from 10.24 with 3 sigma, 100 samples at tt, within 0.2%: -0.097% to +0.096% | `signoff run signoff/refarray.toml` |
+| IDAC unit array | 156.6 by 118.2 um (18,556 um2), 766 units and 92 dummies | no error, match | current drop at 2 uA with its output at 1.2 V, below 2%: see below | `signoff run signoff/idac.toml` |
+
+![Comparator](comparator_layout.png)
+
+![Reference array](refarray_layout.png)
 
 ![IDAC unit array](idac_layout.png)
 
-Each of the 17 by 23 places holds one mirror unit (1.2 by 6 um) with its cascode (1.5 by 1.5 um) below it. Bit 0 sits on the centre, the reference leg and bit 7 form a checkerboard in the outer rows, and the lower half is the upper half turned through 180 degrees. Dummy units fill the spare places and one ring round the array. The plot is written by `make layout-plot` from the GDS that `make layout` builds.
+The plots are written by `make layout-plot` from the GDS files that `make layout` builds. The README describes each layout.
 
 | figure | value | source |
 |---|---|---|
@@ -258,23 +268,23 @@ The plot is written by `make flow-plot` from the GDS that `make flow` builds.
 
 ## Where each figure comes from
 
-Every figure of this datasheet comes from one of three views. The schematic view simulates the whole channel on transistors in ngspice, with the range-select logic in Icarus, the IDAC array extracted from its layout and every other block as its schematic with estimated wire loads. The model view is `model/oshen_ladder_model.sv` run with the same logic in Icarus, with parameters that the model's bench takes from block simulations at the same corner. The layout view is a drawn and extracted block.
+Every figure of this datasheet comes from one of three views. The channel view simulates the whole channel on transistors in ngspice, with the range-select logic in Icarus, the comparator, the reference array and the IDAC array extracted from their layouts, and every other block as its schematic with estimated wire loads. The model view is `model/oshen_ladder_model.sv` run with the same logic in Icarus, with parameters that the model's bench takes from block simulations at the same corner. The layout view is a drawn and extracted block.
 
 | figure | view | command |
 |---|---|---|
-| resistance error at the specification's points and at 112.5 Mohm, range flag, open sensor, 1 Gohm, settling at 50 Mohm with 2 pF, SENSE at each top-step decision | schematic, extracted IDAC | `signoff run signoff/oshen_ladder.toml`, or `signoff sim signoff/oshen_ladder.toml accuracy --corner fast --at rsense=100k` for one point |
-| resistance error with mismatch | schematic, extracted IDAC | the same run (`accuracy_mismatch`) |
-| supply current, conversion clocks | schematic, extracted IDAC | the same run (`supply`, `function_corners`) |
-| comparator offset, decision error and noise estimate | schematic | the same run (`comp_offset`, `comp_offset_low`, `comp_offset_high`, `comp_sweep`, `comp_noise`) |
-| VCM's DC load through the reference select | schematic | `signoff sim signoff/oshen_ladder.toml vcm_load --corner fast` |
-| codes at slow against a clock four times slower | schematic, extracted IDAC | `make slow-clock` |
-| RDAC settling and tap error, RL against RM, leakage into and out of SENSE | schematic | the same run (`rdac_settle`, `rdac_inl`, `rl_rm_spread`, `rref_leak`, `ent_leak`, `sense_leak`) |
-| block figures at the nine crossed corners | schematic, extracted IDAC | `make crossings` (README, crossed corners) |
-| model against transistors, within one code at six sensors from 100 kohm to 1 Mohm (`model`) | model and schematic | the same run, or `signoff sim signoff/oshen_ladder.toml model --corner tt` |
+| resistance error at the specification's points and at 112.5 Mohm, range flag, open sensor, 1 Gohm, settling at 50 Mohm with 2 pF, SENSE at each top-step decision | channel, three blocks extracted | `signoff run signoff/oshen_ladder.toml`, or `signoff sim signoff/oshen_ladder.toml accuracy --corner fast --at rsense=100k` for one point |
+| resistance error with mismatch | channel, three blocks extracted | the same run (`accuracy_mismatch`) |
+| supply current, conversion clocks | channel, three blocks extracted | the same run (`supply`, `function_corners`) |
+| comparator offset, decision error and noise estimate | extracted comparator | the same run (`comp_offset`, `comp_offset_low`, `comp_offset_high`, `comp_sweep`, `comp_noise`) |
+| VCM's DC load through the reference select | extracted comparator | `signoff sim signoff/oshen_ladder.toml vcm_load --corner fast` |
+| codes at slow against a clock four times slower | channel with the IDAC array alone extracted, run before the comparator and the array were drawn and not rerun | `make slow-clock` |
+| RDAC settling and tap error, RL against RM, leakage into and out of SENSE | schematic RDAC and switches, extracted array and comparator | the same run (`rdac_settle`, `rdac_inl`, `rl_rm_spread`, `rref_leak`, `ent_leak`, `sense_leak`) |
+| block figures at the nine crossed corners | channel, three blocks extracted | `make crossings` (README, crossed corners) |
+| model against transistors, within one code at six sensors from 100 kohm to 1 Mohm (`model`) | model and channel | the same run, or `signoff sim signoff/oshen_ladder.toml model --corner tt` |
 | error per decade, worst corner, trim codes of the model | model | `make sweep` |
 | worst model error from 1 kohm to 10 Mohm at each corner (`model_sweep`), and at 3.16 and 31.6 kohm (`model_spot`) | model | `signoff run signoff/oshen_ladder.toml` |
 | span of each flag at each corner | model parameters | `make sweep`, then `python3 doc/range_spans.py build/sweep` |
-| IDAC size, DRC, LVS and current drop | extracted layout | `signoff run signoff/idac.toml` |
+| size, DRC, LVS and own row of each drawn block | extracted layout | `signoff run signoff/comparator.toml`, `signoff/refarray.toml` and `signoff/idac.toml` |
 | logic testbench and reset test | logic with the model | `make logic-bench` |
 | logic violations, slacks, cells and area | routed layout | `make flow` |
 
@@ -286,7 +296,7 @@ Every row of the specification is met, the 112.5 Mohm stretch row included. The 
 
 - The high step (about 15 to 63 Mohm) is coarse. It is kept because it refers to VCM and IREF rather than the trimmed poly, and its error is a record, not a limit, above 10 Mohm.
 - Only code 255 of flag 6 marks an open sensor. Pin and protection-diode leakage at SENSE is not modelled, and 0.85 nA of leakage out of SENSE would cost that code.
-- Only the IDAC's unit array is drawn. The other analog blocks are simulated from their schematics with estimated wire loads, and the logic is placed and routed on its own.
+- The comparator, the reference array and the IDAC's unit array are drawn. The RDAC, the switch leaves and the bias mirror are simulated from their schematics with estimated wire loads, and the logic is placed and routed on its own.
+- The sidewall capacitance of the high-poly units is an estimate from the kit's perimeter figure at its high-capacitance corner (10 fF a unit), used at every corner.
 - The analog settling is characterized only at the specification's 1 kHz clock.
-- The crossed-corner table of the README was run before the top step and before the comparator benches' threshold search, and has not been rerun.
 - The comparator's noise is an estimate from .noise with the latch in reset, because ngspice has no periodic noise analysis and its devices are silent in transient.

@@ -127,7 +127,7 @@ OpenSTA holds times in single precision, so near the 1 ms period a time steps by
 
 ## The comparator repeats its last decision
 
-The model's first level sweep ramped the comparator's input upwards only and took the threshold where the decisions turned high, +0.1 to +0.5 mV at tt. With that as an offset the model read 158 kohm at tt as code 34, against 35 on transistors. A falling ramp gave the same thresholds with the opposite sign. Without mismatch the comparator has almost no offset, but within a band of 0.1 to 0.9 mV at tt (up to 2.4 mV near 0 V at fast) it repeats its last decision, because the set-reset latch loads the StrongARM outputs unequally. The level sweep of benches/model.py now ramps up and down at each level, and the model moves its threshold by half that band towards its last decision. The NOR set-reset latch behind inverters later narrowed that band to about 0.1 mV, and the level sweep still measures it.
+The model's first level sweep ramped the comparator's input upwards only and took the threshold where the decisions turned high, +0.1 to +0.5 mV at tt. With that as an offset the model read 158 kohm at tt as code 34, against 35 on transistors. A falling ramp gave the same thresholds with the opposite sign. Without mismatch the comparator has almost no offset, but within a band of 0.1 to 0.9 mV at tt (up to 2.4 mV near 0 V at fast) it repeats its last decision, because the set-reset latch loads the StrongARM outputs unequally. The level sweep (now the level search of benches/model_levels.py) ramps up and down at each level, and the model moves its threshold by half that band towards its last decision. The NOR set-reset latch behind inverters later narrowed that band to about 0.1 mV, and the level sweep still measures it.
 
 ## Threshold steps of 0.2 mV were too coarse for the model
 
@@ -221,3 +221,77 @@ The same level-search deck read thresholds up to 0.27 mV apart when it ran under
 ## Conversion time over its budget again
 
 One two-step conversion at 31.6 Mohm and tt took 105.7 s of one core on an idle machine, and a top-step conversion at 112.5 Mohm 104.5 s, against the architecture's 90 s and the 64.6 s measured before the top step. Between the two timings the channel decks gained the CMP record at each clock edge and a set latch state at time 0, rpar gained its VT switch and the comparator its current switch. Which of these costs the time was not measured. CI still finishes in 39.8 minutes on 8 cores, within its 45.
+
+## Comparator resistors at a drawable width
+
+The kit draws high poly only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, so the comparator's five 1 um resistors (fold pair, load pair and the cascode reference) could not be drawn. Each became eight series units of one width at the same resistance at tt, fitted from operating points, first at 1.41 um and then at 2.85 um (below). The drawn units extract as the kit's width models (`sky130_fd_pr__res_high_po_2p85`, `_0p69`), so the schematic uses those names too. The second-stage loads (0.69 um) were split into eight units as well, so that each pair can be interdigitated.
+
+## Edge offsets on the drawn comparator
+
+The aim before drawing was 0.40 mV of offset sigma at 0.1 and 0.9 VDD at every corner, two standard errors of a 30-sample sigma below the 0.5 mV row. Each attempt was run with `signoff sim signoff/oshen_ladder.toml comp_edge --corner CORNER --samples 30` (low / high, mV):
+
+| attempt | change | tt | slow | fast | view |
+|---|---|---|---|---|---|
+| start | 240 um PMOS pair, 1 um resistors | 0.475 / 0.33 | 0.469 / 0.313 | 0.483 / 0.336 | schematic |
+| 1 | resistors as 1.41 um units, well estimate 0.58 to 0.93 pF on tp, 60 fF INP strap | 0.279 / 0.251 | 0.253 / 0.237 | 0.333 / 0.289 | schematic |
+| 2 | the same with seed 2 | | | 0.489 / 0.403 | schematic |
+| 3 | PMOS pair 320 um, well estimate 1.24 pF | | | 0.343 / 0.299 | schematic |
+| 4 | drawn, three iterations of the routing with the 240 um pair | | 0.388 / 0.385 | 0.489 to 0.523 / 0.424 to 0.438 | extracted |
+| 5 | drawn with the 320 um pair | 0.428 / 0.410 | 0.392 / 0.381 | 0.500 / 0.472 | extracted |
+| 6 | resistors as 2.85 um units, cascodes 40 by 16 um, StrongARM pair 8 by 4 um | 0.350 / 0.288 | 0.343 / 0.288 | 0.361 / 0.295 | extracted |
+| 7 | as 6 with the StrongARM pair back at 4 by 2 um | 0.346 / 0.298 | 0.330 / 0.293 | 0.374 / 0.314 | extracted |
+
+Attempts 1 and 2 differ only in the seed and show how wide a 30-sample sigma is: the same netlist read 0.333 and 0.489 mV at fast. A redrawn netlist meets the devices in a new order and draws new random numbers, which is why the drawn comparator first read 40% above its schematic with the same devices. Growing the PMOS pair from 240 to 320 um moved the low figure by 3% at the same seed, so the pair was not the largest term.
+
+To find the largest terms, one group of devices at a time was given four times its area at the same W/L on the schematic, with the same seed at fast (low-side sigma against 0.351 mV): cascodes 0.330 mV, StrongARM input pair 0.328 mV, second-stage pair 0.355 mV, second-stage loads 0.349 mV, and, in an earlier run, fold and load resistors at 2.85 um 0.305 mV against 0.343 mV. Writing the PMOS pair as sixteen 20 um fingers with mult, or the NMOS pair as eight 8.75 um fingers, gave exactly the schematic's figure, so the fingering does not change the draw. The resistors, the cascodes and the latch pair together carry about 60% of the variance, and attempt 6 enlarged all three. It met the aim, but without mismatch it read -0.27 mV at 0.1 VDD and -0.14 mV at 0.9 VDD at fast (-0.17 and -0.10 mV at tt), against 0.1 mV for the layout's systematic offset. The longer resistor rows lengthen the pa and pb buses, which Magic extracts at 115 and 108 fF, and the larger latch pair turns that imbalance into offset. With the latch pair back at 4 by 2 um (attempt 7) the systematic offset at fast is -0.071 and -0.037 mV, and both edge offsets stay under 0.40 mV at every corner, so circuits/comparator.sp carries attempt 7. The cascodes are drawn as two 20 by 16 um fingers each, because a 40 um diffusion would lie more than 15 um from a tap.
+
+## Comparator layout
+
+A Tcl division of the integer width 1 by 2 gave 0 and misplaced devices; the script divides by 2.0. Diffusion more than 15 um from a tap failed the latch-up rules (LU.2, LU.3), so every row has tap strips above and below, and the second-stage pair is drawn as two 20 um fingers a side. A local clkb strap next to the StrongARM pair put 1.96 mV (0.1 VDD) and 1.05 mV (0.9 VDD) of systematic offset at fast into the comparator. The strap now runs on the axis, and single-sided buses were replaced by mirrored ones, which brought la and lb from 55 fF to 25 fF and the systematic offset within 0.07 mV.
+
+Magic puts 233 fF on INP, of which about 60 fF belongs to the PMOS fingers' own overlap (a single-finger test extraction gave about 4 fF a finger). The strap's wiring is about 170 fF, over its 100 fF budget, and the top-step bench carries it.
+
+## Sidewall estimate as plain numbers
+
+The merged netlists first carried the sidewall estimate as `{sidewall_unit*share}`, with sidewall_unit set from the kit's sw_fox_poly_cap (9 fF, 10 fF at the high-capacitance corner). signoff's capacitance check of an `extracted` netlist reads plain values only and failed the comparator's pex with "cannot read the value". layout/merged_netlist.py now writes plain capacitances at the high-capacitance corner's 10 fF a unit for every corner. That is exact at slow, where top_settle runs, and 1 fF a unit high at tt and fast, where every settling row keeps a wide margin.
+
+## The generator's fixed poly widths
+
+Magic extracts a unit of the kit's high-poly generator as `sky130_fd_pr__res_high_po_0p69` with no `w`, so the merged netlist's first sidewall rule, which looked for the plain model name, skipped all 420 units of the array without a word. The rule now reads the width from the model's suffix and fails on any other high-poly device it cannot read (tests/test_layout.py).
+
+## RP against RM read four times too high
+
+The first `rp_rm_ratio` bench divided RP by RM and compared the result with 2.56, the ratio of unit counts, and read +300%. RM is two strings of 50 units in parallel, so the nominal resistance ratio is 256/25 = 10.24, and the bench now compares with that (mean -0.0006%, 3 sigma 0.096% over 100 samples at tt, extracted).
+
+## The RL fault re-aimed at its switch
+
+The planted fault that left four of RL's 16 strings out of the schematic no longer moves any figure once the channel simulates the drawn array, because the extracted netlist does not change with the schematic. The fault is now a slip in refsw, RL's select switch drawn at RM's 4 um instead of 50 um, which adds 1.0 to 1.4 kohm to RL's 10 kohm (operating points at tt, slow and fast). In a patched copy with the schematic array, model_spot read 9.07% (tt), 9.79% (slow) and 15.04% (fast) against 8%. A second slip, the switch's drain on RMT, read 99.4% at tt and was not kept, because it is not a slip that the range map could ever hide.
+
+## RL against RM close to its row
+
+On the drawn array, rl_rm_spread reads 0.000489 over 100 samples at tt against 0.0005 (0.000452 and 0.000457 with seeds 2 and 3), where the schematic read 0.000435 over 30 samples. The kit's mismatch model has no position term, so the draw depends only on the unit count and the order in which ngspice meets the devices, and the three seeds bracket the figure. The row is met with the seed that the sign-off run uses, and a larger RL and RM (more units) is the route if a netlist change pushes it over.
+
+## Model split
+
+benches/model.py held 797 lines, its level-search deck builder alone 196. It is now split into model_blocks.py (block operating points and the reference instance lines), model_levels.py (the level search, in six short pieces), model_run.py (parameter files and the Icarus run), model_sweep.py (sweep values and tables) and model.py (modes, trim and entry point). The decks written are byte-identical to before, and `signoff sim signoff/oshen_ladder.toml model --corner tt` gave the same 26 figures and byte-identical parameter and edge files before and after (extracted IDAC, every other block schematic).
+
+## Top step on the drawn core
+
+top_settle now holds SENSE from the third top-step decision on to an eighth of an LSB, because every sensor that reaches the top step keeps the first two trials. At slow and 112.5 Mohm (`signoff sim signoff/oshen_ladder.toml top_settle --corner slow --at rsense=112.5Meg`):
+
+| view | decisions 1 and 2 | worst from the third on |
+|---|---|---|
+| schematic, before the split, no estimates | +1.357 and +1.460 mV, kept | 0.313 mV |
+| schematic comparator with its well (0.93 pF) and INP strap estimates, schematic array without sidewall | +1.358 and +1.466 mV, kept | 0.313 mV |
+| the same with the 320 um PMOS pair and a 1.24 pF well | +1.285 and +2.651 mV, kept | 0.364 mV |
+| comparator and array extracted with the sidewall estimate, final comparator | +3.228 and +4.051 mV, kept | 0.485 mV |
+
+The schematic run with every estimate in (the comparator's well and strap and the array's sidewall together) could not be made. In three runs of it, with and without the comparator's estimates and with the sidewall written as a parameter or as plain values, the operating point that gives the settled value converged through gmin stepping to a false solution with VT at 1.167 V and SENSE above VT, and the bench read 38 mV. The extracted run of the same circuits converges. The bench now refuses a settled point whose SENSE is not below VT or whose VT is not within 10% of the supply, so such a run fails instead of printing a figure.
+
+## Conversion time rose between timings, not between trees
+
+The 64.6 s and 105.7 s of the note above were taken hours apart on differently loaded machines. Run side by side in one run (31.6 Mohm, tt, extracted IDAC), the tree before the top step (4b89d1b) took 96.4 s of one core and the tree after it (7076781) 99.3 s, with 2,542 and 2,541 accepted time points, 11,792 and 11,910 iterations and 40.4 and 44.2 s of matrix load. The top step costs about 3%, and the rest of the rise came from the machine. With the comparator and the reference array extracted as well, the same conversion took 127.5 s against 107.0 s for ce1918e in one run with all eight cores busy, 19% more for the two drawn blocks.
+
+## RDAC settling into the drawn comparator
+
+With the comparator extracted and its PMOS pair at 320 um, rdac_settle read 54.1 us at slow against 50 us at the tap nearest 0.85 V (43.5 us before, into the schematic comparator with the 240 um pair), and 51.2 us at the crossing of ss devices with low poly. The tree's 1 um gates are in weak inversion there, and the larger pair and the extracted wiring on the reference input load the tap more. Three changes were run at slow: the PMOS pair back at 240 um read 45.7 us, the tree's switches at 2 um 34.4 us, and both together 29.3 us. The tree's switches are now 2 um wide, which keeps the drawn comparator as it was signed off. The gates carry no DC current, so the tap errors and the string's INL do not move.
