@@ -154,7 +154,7 @@ Between those points the real-number model carries the error, with its parameter
 | 100 Mohm to 1 Gohm | +20.1% at 871 Mohm | +22.2% at 955 Mohm | -16.1% at 759 Mohm | slow |
 | 112.5 Mohm (top step) | +0.005%, code 234 | +1.21%, code 232 | -4.91%, code 236 | fast |
 
-From 1 kohm to 10 Mohm the model's worst error is 2.55% at tt, 3.79% at slow and 4.77% at fast, against the 8% of the `model_sweep` row, and the sign-off run gave the same three figures. The model agrees with the transistors within one code at six sensors from 100 kohm to 1 Mohm at every corner (`model`), and its sweep follows the transistor points in the plot below. Above 10 Mohm and below 1 kohm the sweep is a record, not a limit, and its failures there are listed with their cause below.
+The table comes from a run of `make sweep` before the comparator and the reference array were drawn, and was not rerun. From 1 kohm to 10 Mohm it gives 2.55% at tt, 3.79% at slow and 4.77% at fast, and the sign-off run on the drawn blocks (`model_sweep`) gave 2.69%, 3.79% and 4.77% against 8%. The model agrees with the transistors within one code at six sensors from 100 kohm to 1 Mohm at every corner (`model`), and its sweep follows the transistor points in the plot below. Above 10 Mohm and below 1 kohm the sweep is a record, not a limit, and its failures there are listed with their cause below.
 
 ![Resistance error against sensor resistance](accuracy.png)
 
@@ -184,16 +184,16 @@ The comparator compares SENSE with the RDAC tap in the divider steps and with VC
 
 | figure | limit | value | where |
 |---|---|---|---|
-| offset sigma, inputs at mid-rail (`comp_offset`) | at most 4 mV | 0.242 mV | tt, 30 mismatch samples |
-| offset sigma, inputs at 0.1 VDD (`comp_offset_low`) | at most 0.5 mV | 0.483 mV at fast, 0.481 mV at tt, 0.469 mV at slow | 30 samples at each corner |
-| offset sigma, inputs at 0.9 VDD (`comp_offset_high`) | at most 0.5 mV | 0.336 mV at fast, 0.321 mV at tt, 0.313 mV at slow | 30 samples at each corner |
-| worst decision error over input levels 0 to VDD, no mismatch (`comp_sweep`) | at most 1 mV | 0.014 mV at fast, 0.006 mV at tt and slow | every corner |
-| input-referred noise, estimate from .noise (`comp_noise`) | at most 0.3 mV rms | 0.097 mV at fast, 0.075 mV at tt, 0.060 mV at slow | every corner, worst of 0.1, 0.5 and 0.9 VDD |
-| half width of the band in which it repeats its last decision | | 0.12 mV at tt, 0.02 mV at slow, 0.10 mV at fast | the model bench's level search at the channel's own tolerances, every corner |
+| offset sigma, inputs at mid-rail (`comp_offset`) | at most 4 mV | 0.207 mV (0.299 mV alone in signoff/comparator.toml) | tt, 30 mismatch samples |
+| offset sigma, inputs at 0.1 VDD (`comp_offset_low`) | at most 0.5 mV | 0.374 mV at fast, 0.346 mV at tt, 0.330 mV at slow | 30 samples at each corner |
+| offset sigma, inputs at 0.9 VDD (`comp_offset_high`) | at most 0.5 mV | 0.314 mV at fast, 0.298 mV at tt, 0.293 mV at slow | 30 samples at each corner |
+| worst decision error over input levels 0 to VDD, no mismatch (`comp_sweep`) | at most 1 mV | 0.123 mV at fast, 0.045 mV at tt, 0.025 mV at slow | every corner |
+| input-referred noise, estimate from .noise (`comp_noise`) | at most 0.3 mV rms | 0.084 mV at fast, 0.065 mV at tt, 0.052 mV at slow | every corner, worst of 0.1, 0.5 and 0.9 VDD |
+| half width of the band in which it repeats its last decision | | 0.12 mV at tt, 0.02 mV at slow, 0.10 mV at fast | the model bench's level search at the channel's own tolerances, every corner, with the schematic comparator (not rerun on the drawn one) |
 
 ![Comparator decision error against input level](comparator_offset.png)
 
-The plot shows the decision error of `comp_sweep` at each input level and corner, without mismatch. It is written by `doc/plot_offset.py` from the sign-off run's comp_sweep logs. The bench finds each threshold by a binary search of the input in 3.9 uV steps, with the simulator's tolerances tightened (reltol 1e-5), because at the default tolerances the integration error decided inputs up to about 0.3 mV from the threshold. The error stays within 0.014 mV at every level and corner, so the offset that the edge ranges see comes from mismatch (the rows above) rather than from the input level.
+The plot shows the decision error of `comp_sweep` at each input level and corner, without mismatch. It is written by `doc/plot_offset.py` from the sign-off run's comp_sweep logs. The bench finds each threshold by a binary search of the input in 3.9 uV steps, with the simulator's tolerances tightened (reltol 1e-5), because at the default tolerances the integration error decided inputs up to about 0.3 mV from the threshold. The plot was made from the schematic comparator, whose error stayed within 0.014 mV at every level and corner. The drawn comparator adds a systematic offset of its own, largest at its lower edge (0.12 mV at fast, 0.38 mV at fs, 1.98 V and 70 C with both inputs at 0 V), so most of the offset that the edge ranges see still comes from mismatch (the rows above).
 
 The offset benches drive each input through the impedance that it sees in the channel: the RDAC tap (up to 260 kohm) on the reference side, and the divider with the pin's 5 pF on SENSE (up to 9.2 Mohm in the top step). The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient: the bench takes the output noise of the second stage with the latch in reset from .noise, integrates it from 1 Hz to 10 GHz, where the stages' own poles set the band, and divides by the gain. An inverter on each StrongARM output drives the set-reset latch, so that the latch's state does not load the StrongARM and the comparator does not repeat its previous decision over a band of input. A PMOS current switch with its gate at VCM takes the tail of the PMOS pair once both inputs are high, which holds the pair's tail and wells short of VDD and so limits their kick into SENSE in the top step.
 
@@ -234,12 +234,12 @@ These rows of the sign-off run complete the figures above. All of them are met.
 | 50 Mohm with 2 pF in parallel against without, 1 kHz (`settle`) | within 1 LSB, flag and code | 0 LSB, flag 5 in both | every corner |
 | open sensor (`open_sensor`, `open_code`) | flag 6, code 255 | flag 6, code 255 | every corner |
 | 1 Gohm sensor (`gigaohm_top`) | flag 6, code below 255 | flag 6, code 253 | every corner |
-| SENSE at each top-step decision against its settled value, 112.5 Mohm (`top_settle`) | at most 1.6 mV (a quarter LSB) | 1.46 mV, at the second decision | slow |
+| SENSE at each top-step decision from the third on against its settled value, 112.5 Mohm, first two decisions kept (`top_settle`) | at most 0.8 mV (an eighth of an LSB) | 0.488 mV (4.05 mV at the second decision, which every top-step sensor keeps) | slow |
 | error at 20 kohm and 2 Mohm, SENSE near 1.04 V (`accuracy_mid`) | at most 8% | 1.76% at 20 kohm | slow |
-| RDAC tap settling into the comparator, taps nearest 0.85 V and 1.07 V (`rdac_settle`) | at most 50 us | 43.5 us, at the 0.85 V tap | slow |
-| worst RDAC tap error over all taps (`rdac_inl`) | at most 0.037 LSB in every sample | 0.0075 to 0.0197 LSB | tt, 30 samples |
-| RL against RM, sigma over mean (`rl_rm_spread`) | at most 0.0005 | 0.00043 | tt, 30 samples |
-| off-switch leakage into SENSE at 10 Mohm (`rref_leak`) | at most 0.9 nA in every sample | 0.0020 to 0.0042 nA | fast, 30 samples |
+| RDAC tap settling into the comparator, taps nearest 0.85 V and 1.07 V (`rdac_settle`) | at most 50 us | 34.4 us, at the 0.85 V tap | slow |
+| worst RDAC tap error over all taps (`rdac_inl`) | at most 0.037 LSB in every sample | 0.0089 to 0.0229 LSB | tt, 30 samples |
+| RL against RM, sigma over mean (`rl_rm_spread`) | at most 0.0005 | 0.00049 | tt, 100 samples |
+| off-switch leakage into SENSE at 10 Mohm (`rref_leak`) | at most 0.9 nA in every sample | 0.0023 to 0.0044 nA | fast, 30 samples |
 | leakage of RP's two off switches into SENSE in the coarse step (`ent_leak`) | within 10 pA | -4.1 pA | fast |
 | current out of SENSE near VDD in the top step, open sensor (`sense_leak`) | within 0.5 nA | -0.000035 nA | fast |
 | resistance error of the model at 3.16 and 31.6 kohm, where RL sets the reading (`model_spot`) | at most 8% | 3.65% | fast |

@@ -295,3 +295,7 @@ The 64.6 s and 105.7 s of the note above were taken hours apart on differently l
 ## RDAC settling into the drawn comparator
 
 With the comparator extracted and its PMOS pair at 320 um, rdac_settle read 54.1 us at slow against 50 us at the tap nearest 0.85 V (43.5 us before, into the schematic comparator with the 240 um pair), and 51.2 us at the crossing of ss devices with low poly. The tree's 1 um gates are in weak inversion there, and the larger pair and the extracted wiring on the reference input load the tap more. Three changes were run at slow: the PMOS pair back at 240 um read 45.7 us, the tree's switches at 2 um 34.4 us, and both together 29.3 us. The tree's switches are now 2 um wide, which keeps the drawn comparator as it was signed off. The gates carry no DC current, so the tap errors and the string's INL do not move.
+
+## CI over its 45 minutes
+
+The clean-clone CI run of d91c2b8 took 46.7 minutes on 8 cores, against 39.8 minutes before the comparator and the array were drawn. The rows of signoff/oshen_ladder.toml took 40.2 minutes of it, because every channel run now simulates the two extracted blocks (19% more CPU a conversion), and the three drawn blocks' own configurations about 2 minutes. No bench was moved out of CI yet, and signoff/pending lists the figure. The configurations run one after another, and the channel's run leaves cores idle near its end, so running the small configurations beside it is the first thing to try.
