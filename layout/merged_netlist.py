@@ -46,20 +46,16 @@ def sidewall_lines(device_lines):
     """Half a unit's estimated sidewall at each end of every high-poly device."""
     out = []
     for line in device_lines:
-        words = line.split()
-        models = [(at, POLY_MODEL.match(word)) for at, word in enumerate(words)]
-        models = [(at, match) for at, match in models if match]
-        if not models and "res_high_po" in line:
-            raise NetlistError(f"unknown high-poly device: {line}")
-        if not models:
+        if "res_high_po" not in line:
             continue
-        at, model = models[0]
-        if at != 4:
-            raise NetlistError(f"unexpected resistor line: {line}")
+        words = line.split()
+        model = POLY_MODEL.match(words[4]) if len(words) > 4 else None
+        if not model:
+            raise NetlistError(f"unexpected high-poly line: {line}")
         name, plus, minus, body = words[:4]
         if plus == minus:
             continue
-        values = parameters(words[at + 1:])
+        values = parameters(words[5:])
 
         # The generator's fixed widths come as a model suffix with no w
         if model.group(1):
