@@ -71,6 +71,25 @@ def sidewall_lines(device_lines):
     return out
 
 
+def drop_tied_devices(body):
+    """The body without devices whose every terminal is one net (the dummies on VSS), and
+    their count. Such a device carries no current and no charge that changes, so the
+    channel's result is the same without it, and each one costs ngspice about 13 ms of
+    set-up per run."""
+    kept, tied = [], 0
+    for line in body:
+        words = line.split()
+        if line[:1] == "X":
+            model = next((i for i, word in enumerate(words) if word.startswith("sky130_")), None)
+            if model is None or model < 3:
+                raise NetlistError(f"unreadable device line: {line}")
+            if len(set(words[1:model])) == 1:
+                tied += 1
+                continue
+        kept.append(line)
+    return kept, tied
+
+
 def merge(cell, schematic_text, flat_text):
     schematic = join_continuations(schematic_text)
     flat = join_continuations(flat_text)
@@ -91,6 +110,7 @@ def merge(cell, schematic_text, flat_text):
             continue
         if inside:
             body.append(re.sub(r" M=(\d+)$", r" mult=\1 m=\1", line))
+    body, tied = drop_tied_devices(body)
     if not any(line.startswith("X") for line in body):
         raise NetlistError("the extraction holds no device")
 
@@ -103,7 +123,9 @@ def merge(cell, schematic_text, flat_text):
     sidewall = sidewall_lines(body)
     header = [f"* {cell}, merged extraction of build/layout/{cell}.gds, written by layout/merged_netlist.py",
               "* Equal parallel devices are merged with mult equal to m, so that a mismatch sample",
-              "* still draws each as that many units.", "",
+              "* still draws each as that many units.",
+              f"* {tied} devices with every terminal on one net (dummies) are left out: they carry no",
+              "* current and no changing charge, and each costs set-up time in every run.", "",
               f".subckt {cell} " + " ".join(ports)]
     out = header + body
     if sidewall:

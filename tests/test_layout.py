@@ -55,6 +55,18 @@ class Merge(unittest.TestCase):
     def test_shorted_dummy_has_none(self):
         self.assertNotIn("CswX2a", shares(self.text))
 
+    def test_tied_dummy_left_out_and_counted(self):
+        self.assertNotIn("\nX2 ", self.text)
+        self.assertIn("* 1 devices with every terminal on one net", self.text)
+
+    def test_device_on_two_nets_kept(self):
+        # The NMOS has its gate and source on A and its drain on B: it stays
+        self.assertIn("\nX3 B A VSS VSS sky130_fd_pr__nfet_01v8", self.text)
+        kept, tied = merged_netlist.drop_tied_devices(["X9 A A A B sky130_fd_pr__nfet_01v8 w=1 l=1",
+                                                       "X8 B B B B sky130_fd_pr__nfet_01v8 w=1 l=1"])
+        self.assertEqual((len(kept), tied), (1, 1))
+        self.assertTrue(kept[0].startswith("X9 "))
+
     def test_width_from_model_suffix(self):
         found = shares(merged_netlist.merge("pair", read("merge_schematic.sp"), read("merge_flat_suffix.spice")))
         self.assertAlmostEqual(found["CswX0a"][2], 0.5, places=5)
@@ -81,6 +93,10 @@ class MergeFails(unittest.TestCase):
     def test_wrong_cell_fails(self):
         with self.assertRaises(merged_netlist.NetlistError):
             merged_netlist.merge("other", read("merge_schematic.sp"), read("merge_flat.spice"))
+
+    def test_device_without_model_fails(self):
+        with self.assertRaises(merged_netlist.NetlistError):
+            merged_netlist.drop_tied_devices(["X4 A B w=1 l=1"])
 
     def test_empty_extraction_fails(self):
         with self.assertRaises(merged_netlist.NetlistError):

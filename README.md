@@ -84,7 +84,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | `idac_bit2_gate` | bit 2's steering switch takes its gate from bit 3's inverter (circuits/idac_steer.sp) | `idac_drop` at every corner, in signoff/oshen_ladder.toml |
 | `idac_swapped_drains` | every unit's mirror drain and cascode drain go to each other's tracks (layout/idac.tcl) | `lvs`, in signoff/idac.toml |
 | `logic_top_start` | the hand-over to the top step is compared with 251 instead of 252 (rtl/ladder_sar.sv), so coarse code 251 runs the top step | `logic_bench`, in signoff/oshen_ladder.toml |
-| `rl_select_width` | RL's select switch is drawn at RM's 4 um instead of 50 um (circuits/refsw.sp), which adds 1.0 to 1.4 kohm to RL, and the trim against RM cannot correct it | `model_spot` (the model at 3.16 and 31.6 kohm) at every corner, in signoff/oshen_ladder.toml |
+| `rl_select_width` | RL's select switch is drawn at RM's 4 um instead of 50 um (circuits/refsw.sp), which adds 1.0 to 1.4 kohm to RL, and the trim against RM cannot correct it | `rl_select` (RL's select switch against the range map, from an operating point) at every corner, in signoff/oshen_ladder.toml |
 | `comparator_latch_gates` | in one half of the StrongARM the cross-coupled NMOS and PMOS have gate and drain exchanged (layout/comparator.tcl) | `lvs`, in signoff/comparator.toml |
 
 ## How it works
@@ -152,7 +152,7 @@ The bit switches, the cascode bias leg and the IREF pin stay schematic, in the l
 
 ### Merged extraction
 
-signoff's own extraction is flat, with every finger, unit and dummy its own device, and the flat IDAC alone more than doubled the set-up time of a conversion. `make extract` therefore extracts each GDS with equal parallel devices merged, as LVS compares them, and gives each merged device a mult equal to its count, so that a mismatch sample still draws it as that many separate devices (`layout/extract.tcl` and `layout/merged_netlist.py`). Neither the kit's high-poly model nor Magic carries the sidewall capacitance of a poly unit, so the netlist writer adds an estimate beside every high-poly device, half at each end: 10 fF for a 0.69 by 83.82 um unit, scaled by the unit's edge length. That is the kit's perimeter figure at the high-capacitance corner, and it stands at every corner because signoff reads only plain capacitance values (design notes, section Sidewall estimate as plain numbers). In the sign-off run signoff extracts each GDS itself as well and matches the merged netlist against the schematic with netgen before it simulates it.
+signoff's own extraction is flat, with every finger, unit and dummy its own device, and the flat IDAC alone more than doubled the set-up time of a conversion. `make extract` therefore extracts each GDS with equal parallel devices merged, as LVS compares them, and gives each merged device a mult equal to its count, so that a mismatch sample still draws it as that many separate devices (`layout/extract.tcl` and `layout/merged_netlist.py`). It leaves out every device whose terminals are all one net, the dummies on VSS and on the PMOS pair's well: they carry no current and no changing charge, and the array's 428 dummy units cost about 5 s of set-up in every channel run. Neither the kit's high-poly model nor Magic carries the sidewall capacitance of a poly unit, so the netlist writer adds an estimate beside every high-poly device, half at each end: 10 fF for a 0.69 by 83.82 um unit, scaled by the unit's edge length. That is the kit's perimeter figure at the high-capacitance corner, and it stands at every corner because signoff reads only plain capacitance values (design notes, section Sidewall estimate as plain numbers). In the sign-off run signoff extracts each GDS itself as well and matches the merged netlist against the schematic with netgen before it simulates it.
 
 The plots are written by `make layout-plot` (doc/plot_layout.py) from the GDS files that `make layout` builds.
 

@@ -241,6 +241,7 @@ These rows of the sign-off run complete the figures above. All of them are met.
 | RL against RM, sigma over mean (`rl_rm_spread`) | at most 0.0005 | 0.00049 | tt, 100 samples |
 | off-switch leakage into SENSE at 10 Mohm (`rref_leak`) | at most 0.9 nA in every sample | 0.0023 to 0.0044 nA | fast, 30 samples |
 | leakage of RP's two off switches into SENSE in the coarse step (`ent_leak`) | within 10 pA | -4.1 pA | fast |
+| RL's select switch against the 78 ohm that the range map holds for it, in percent of RL's path (`rl_select`) | within 0.3% | -0.004% (tt), +0.224% (slow), -0.091% (fast); 77.6, 100.6 and 68.8 ohm | every corner, run singly with `signoff sim signoff/oshen_ladder.toml ref_select --corner C` |
 | current out of SENSE near VDD in the top step, open sensor (`sense_leak`) | within 0.5 nA | -0.000035 nA | fast |
 | resistance error of the model at 3.16 and 31.6 kohm, where RL sets the reading (`model_spot`) | at most 8% | 3.65% | fast |
 
@@ -278,7 +279,7 @@ Every figure of this datasheet comes from one of three views. The channel view s
 | comparator offset, decision error and noise estimate | extracted comparator | the same run (`comp_offset`, `comp_offset_low`, `comp_offset_high`, `comp_sweep`, `comp_noise`) |
 | VCM's DC load through the reference select | extracted comparator | `signoff sim signoff/oshen_ladder.toml vcm_load --corner fast` |
 | codes at slow against a clock four times slower | channel with the IDAC array alone extracted, run before the comparator and the array were drawn and not rerun | `make slow-clock` |
-| RDAC settling and tap error, RL against RM, leakage into and out of SENSE | schematic RDAC and switches, extracted array and comparator | the same run (`rdac_settle`, `rdac_inl`, `rl_rm_spread`, `rref_leak`, `ent_leak`, `sense_leak`) |
+| RDAC settling and tap error, RL against RM, leakage into and out of SENSE | schematic RDAC and switches, extracted array and comparator | the same run (`rdac_settle`, `rdac_inl`, `rl_rm_spread`, `rref_leak`, `ent_leak`, `sense_leak`, `rl_select`) |
 | block figures at the nine crossed corners | channel, three blocks extracted | `make crossings` (README, crossed corners) |
 | model against transistors, within one code at six sensors from 100 kohm to 1 Mohm (`model`) | model and channel | the same run, or `signoff sim signoff/oshen_ladder.toml model --corner tt` |
 | error per decade, worst corner, trim codes of the model | model | `make sweep` |

@@ -267,6 +267,8 @@ The first `rp_rm_ratio` bench divided RP by RM and compared the result with 2.56
 
 The planted fault that left four of RL's 16 strings out of the schematic no longer moves any figure once the channel simulates the drawn array, because the extracted netlist does not change with the schematic. The fault is now a slip in refsw, RL's select switch drawn at RM's 4 um instead of 50 um, which adds 1.0 to 1.4 kohm to RL's 10 kohm (operating points at tt, slow and fast). In a patched copy with the schematic array, model_spot read 9.07% (tt), 9.79% (slow) and 15.04% (fast) against 8%. A second slip, the switch's drain on RMT, read 99.4% at tt and was not kept, because it is not a slip that the range map could ever hide.
 
+That fault ran model_spot at three corners, three block extractions and a model run each, which took about 200 s of one core per corner at the end of CI with five cores idle. The switch now has a row of its own, rl_select: its departure from the 78 ohm that the range map holds for it, in percent of RL's path, from an operating point, within the architecture's 0.3% for the select switch's spread. It reads -0.004% (tt), +0.224% (slow) and -0.091% (fast). The fault is aimed at it, and in a patched copy it read 9.57%, 12.90% and 11.92% (`signoff sim signoff/oshen_ladder.toml ref_select`, one corner each). model_spot keeps its row.
+
 ## RL against RM close to its row
 
 On the drawn array, rl_rm_spread reads 0.000489 over 100 samples at tt against 0.0005 (0.000452 and 0.000457 with seeds 2 and 3), where the schematic read 0.000435 over 30 samples. The kit's mismatch model has no position term, so the draw depends only on the unit count and the order in which ngspice meets the devices, and the three seeds bracket the figure. The row is met with the seed that the sign-off run uses, and a larger RL and RM (more units) is the route if a netlist change pushes it over.
