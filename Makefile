@@ -5,7 +5,7 @@ RSENSE ?= 316k
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all netlists logic logic-bench test convert signoff pending lock clean layout extract layout-plot crossings sweep flow flow-plot slow-clock
+.PHONY: all netlists logic logic-bench test convert signoff pending lock clean layout extract layout-plot crossings sweep flow flow-plot slow-clock fine fine-repeat
 .SECONDARY:
 
 all: logic test
@@ -98,6 +98,18 @@ sweep: extract
 # Convert two high sensors at slow against a four times slower clock, outside CI
 slow-clock: logic extract
 	signoff sim $(CONFIG) slow_clock --corner slow --at rsense=31.6Meg,112.5Meg --out $(BUILD)/slow_clock -j 2
+
+# Convert the fine-mode points that CI leaves out, at every corner; a miss is recorded, not stopped on
+FINE_POINTS := 20,1k,3.16k,10k,31.6k,100k,316k,1Meg,3.16Meg,10Meg,15.3Meg,31.6Meg,112.5Meg
+
+fine: logic extract
+	signoff sim $(CONFIG) fine --corner tt,slow,fast --at rsense=$(FINE_POINTS) -j 8 --out $(BUILD)/fine \
+	  || echo "a fine-mode point failed or missed its row, see $(BUILD)/fine"
+	cat $(BUILD)/fine/spec/table.md
+
+# Repeat one fine-mode conversion with three step limits, to check the fine-mode tolerances
+fine-repeat: logic extract
+	signoff sim $(CONFIG) fine_repeat --corner tt,slow,fast --at rsense=$(RSENSE) -j 3 --out $(BUILD)/fine_repeat
 
 pending:
 	@cat signoff/pending

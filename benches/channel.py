@@ -16,6 +16,12 @@ PERIOD = 1e-3
 FIRST_EDGE = 0.5e-3
 MAX_CLOCKS = 20
 MAX_STEP = "25u"
+# KLU halves the solve time of this matrix against the default sparse solver. XSPICE cuts trtol
+# to 1 whenever a code model is present, which doubles the time points, and the logic's bridges
+# need no such accuracy, so the default 7 stands. Gear integration, because trapezoidal ringing
+# flipped the comparator's SR latch. Bypass reuses the last evaluation of a device whose terminals
+# moved less than its Newton tolerance, which cuts the CPU time of a conversion by about a third.
+STANDARD_OPTIONS = "klu xtrtol=7 method=gear bypass=1"
 TRIM_OHM = 1.0e6
 OPEN_OHM = 1.0e12
 SETTLE_OHM = 50.0e6
@@ -204,7 +210,8 @@ def channel_sources(vdd, clock=()):
 
 
 def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra="",
-                    temp=None, vdd=None, csense_switch=None, period=PERIOD, *, edges):
+                    temp=None, vdd=None, csense_switch=None, period=PERIOD, *, edges,
+                    fine=False, options=STANDARD_OPTIONS, max_step=MAX_STEP, saves=()):
     """A transient of the whole channel with the logic in the loop."""
     vdd_value = corner.vdd if vdd is None else vdd
     clock = [f"VCLK clk_source 0 pulse(0 {{vdd}} {period / 2:.6g} 10n 10n {period / 2 - 10e-9:.6g} {period:.6g})",
@@ -241,6 +248,9 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
         f"VSTART start_source 0 pwl({' '.join(pwl)})",
         "RSTART start_source start 1k",
         "",
+        "* Fine mode" if fine else "* Standard mode",
+        f"VMODE fine 0 {'{vdd}' if fine else 0}",
+        "",
         "* Sensor with the pin capacitance",
         "VSENSE sense sensor 0",
         f"RSENSOR sensor 0 {rsense:.6g}",
@@ -259,9 +269,10 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
         "",
         "* Channel and logic",
         "XCHAN vdd 0 sense vcm iref clk cmp d7 d6 d5 d4 d3 d2 d1 d0 b7 b6 b5 b4 b3 b2 b1 b0",
-        "+ enr eni selm sell enp ent selv oshen_ladder",
-        "XLOGIC clk rst_n start cmp d7 d6 d5 d4 d3 d2 d1 d0 b7 b6 b5 b4 b3 b2 b1 b0",
-        "+ enr eni selm sell enp ent selv flag2 flag1 flag0 code7 code6 code5 code4 code3 code2 code1 code0",
+        "+ enr eni selm sell enp ent selv v3 v2 v1 v0 vfine oshen_ladder",
+        "XLOGIC clk rst_n start fine cmp d7 d6 d5 d4 d3 d2 d1 d0 b7 b6 b5 b4 b3 b2 b1 b0",
+        "+ enr eni selm sell enp ent selv v3 v2 v1 v0 vfine",
+        "+ flag2 flag1 flag0 code7 code6 code5 code4 code3 code2 code1 code0 fcode3 fcode2 fcode1 fcode0",
         "+ done vdd 0 sar_logic",
         "",
         "* Start the comparator's latches in one consistent state. With equal inputs at the",
@@ -269,18 +280,12 @@ def conversion_deck(corner, logic, rsense, starts, tstop, stop_on_done, extra=""
         "* until the first reset, holding the set-reset latch's inputs at mid-rail.",
         latch,
         "",
-        "* KLU halves the solve time of this matrix against the default sparse solver.",
-        "* XSPICE cuts trtol to 1 whenever a code model is present, which doubles the",
-        "* time points; the logic's bridges need no such accuracy, so the default 7 stands.",
-        "* Gear integration, because trapezoidal ringing flipped the comparator's SR latch.",
-        "* Bypass reuses the last evaluation of a device whose terminals moved less than its",
-        "* Newton tolerance, which cuts the CPU time of a conversion by about a third.",
-        ".options klu xtrtol=7 method=gear bypass=1",
-        f".tran 1u {tstop:.6g} 0 {MAX_STEP}",
+        f".options {options}",
+        f".tran 1u {tstop:.6g} 0 {max_step}",
         ".control",
         "set num_threads=1",
         "save v(clk) v(cmp) v(done) v(sense) v(flag2) v(flag1) v(flag0) v(code7) v(code6) v(code5) v(code4)"
-        " v(code3) v(code2) v(code1) v(code0) i(vsup) i(vsense)",
+        " v(code3) v(code2) v(code1) v(code0) i(vsup) i(vsense)" + "".join(f" v({node})" for node in saves),
     ]
     if stop_on_done:
         lines.append(f"stop when v(done) > {0.8 * vdd_value:.4g}")
@@ -478,7 +483,7 @@ def top_step_deck(corner, rsense, levels, analysis, extra):
         "",
         "* Channel",
         "XCHAN vdd 0 sense vcm iref clk cmp d7 d6 d5 d4 d3 d2 d1 d0 b7 b6 b5 b4 b3 b2 b1 b0",
-        "+ enr eni selm sell enp ent selv oshen_ladder",
+        "+ enr eni selm sell enp ent selv 0 0 0 0 0 oshen_ladder",
         "",
         "* Start the comparator's latches in one consistent state",
         latch,

@@ -7,15 +7,15 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUTPUT_BITS = 35
+OUTPUT_BITS = 44
 
 
 class LogicError(Exception):
     pass
 
 
-CASE = re.compile(r"case [^:]+: rsense \S+ ohm, expected flag \d+ code \d+, seen flag \S+ code \S+, "
-                  r"done after \d+ clocks")
+CASE = re.compile(r"case [^:]+: rsense \S+ ohm, expected flag \d+ code \d+( fine \d+)?, "
+                  r"seen flag \S+ code \S+( fine \S+)?, done after \d+ clocks")
 FAIL = re.compile(r"FAIL [^:]+: .+, expected .*, seen .*")
 BENCH_SUMMARY = re.compile(r"summary: (\d+) cases, (\d+) checks, (\d+) failures, (\d+) clocks")
 SAMPLE = re.compile(r"sample (\d+) [^:]+: (\d+) unknown bits")

@@ -49,7 +49,7 @@ def block_circuit():
         "VTOP vdd ref_supply 0",
         *REFERENCES["select"],
         "VSTRING vt string_top 0",
-        "XDAC string_top vdac low low low low low low low low vdd 0 rdac",
+        "XDAC string_top vdac low low low low low low low low low low low low low vdd 0 rdac",
         "RENR high enr 100",
         "VSELM selm_source 0 {vdd}",
         "RSELM selm_source selm 100",

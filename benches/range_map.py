@@ -98,3 +98,57 @@ def in_window(flag, code):
 def expected_flag(rsense):
     """Flag of the nominal range map, by decade."""
     return ideal(rsense)[0]
+
+
+# Fine mode
+# The string holds 256 15/16 segments in fine mode, and the vernier raises a tap by f/16 of a segment.
+FINE_SEGMENTS = CODES + 15 / 16
+FINE_STEPS = 16
+FINE_TOP_START = HIGH_START
+
+# Code window of each flag in fine mode, which has no high step
+FINE_WINDOWS = {flag: window for flag, window in WINDOWS.items() if flag != FLAG_HIGH}
+FINE_WINDOWS[4] = (128, FINE_TOP_START - 1)
+
+
+def fine_divider_codes(rsense, rref):
+    """Code and fine code of a divider step in fine mode.
+
+    The pair is the largest c + f/16 with (c + f/16)/(256 15/16) <= Rs/(Rs+Rref).
+    """
+    if rsense < 0 or rref <= 0:
+        raise ValueError(f"no divider for {rsense} ohm against {rref} ohm")
+    ratio = 1.0 if math.isinf(rsense) else rsense / (rsense + rref)
+    steps = int(math.floor(FINE_STEPS * FINE_SEGMENTS * ratio))
+    code = min(CODES - 1, steps // FINE_STEPS)
+    return code, min(FINE_STEPS - 1, steps - FINE_STEPS * code)
+
+
+def fine_ideal(rsense, rm=RM_OHM, rl=RL_OHM, rpt=RPT_OHM):
+    """Flag, code and fine code that the nominal range map gives for a sensor in fine mode."""
+    coarse, fine = fine_divider_codes(rsense, rm)
+    if coarse <= LOW_LIMIT:
+        code, fine = fine_divider_codes(rsense, rl)
+        return low_flag(code), code, fine
+    if coarse >= FINE_TOP_START:
+        code, fine = fine_divider_codes(rsense, rpt)
+        return FLAG_TOP, code, fine
+    return (3 if coarse < 128 else 4), coarse, fine
+
+
+def fine_estimate(flag, code, fine, gain=1.0, rm=RM_OHM, rl=RL_OHM, rpt=RPT_OHM):
+    """Sensor resistance that the fine-mode range map assigns to a flag, code and fine code.
+
+    The estimate sits in the middle of the fine step. Top code 255 with fine code 15 marks an open sensor.
+    """
+    window = FINE_WINDOWS.get(flag)
+    if window is None or not window[0] <= code <= window[1] or not 0 <= fine < FINE_STEPS:
+        raise ValueError(f"no fine-mode range for flag {flag}, code {code} and fine code {fine}")
+    if flag == FLAG_TOP:
+        if code == OPEN_CODE and fine == FINE_STEPS - 1:
+            return math.inf
+        rref = rpt
+    else:
+        rref = rl if flag in LOW_FLAGS else rm
+    position = code + (fine + 0.5) / FINE_STEPS
+    return gain * rref * position / (FINE_SEGMENTS - position)

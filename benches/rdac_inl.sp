@@ -24,7 +24,7 @@ xrefsw vdd vt rmt rlt enr selm sell 0 refsw
 rsense sense 0 100k
 
 * DAC into the comparator, tracking with its latch in reset and VDAC selected
-xdac vt vdac d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 rdac
+xdac vt vdac d7 d6 d5 d4 d3 d2 d1 d0 low low low low low vdd 0 rdac
 vcm cm_s 0 0.9
 rcm cm_s vcm 1k
 vselv selv_s 0 0

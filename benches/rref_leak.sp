@@ -19,7 +19,7 @@ rd3 low d3 100
 rd2 low d2 100
 rd1 low d1 100
 rd0 low d0 100
-xdac vt vdac d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 rdac
+xdac vt vdac d7 d6 d5 d4 d3 d2 d1 d0 low low low low low vdd 0 rdac
 cload vdac 0 2p
 
 * reference and parallel strings on SENSE

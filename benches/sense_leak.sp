@@ -19,7 +19,7 @@ rd3 high d3 100
 rd2 high d2 100
 rd1 high d1 100
 rd0 high d0 100
-xdac vt vdac d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 rdac
+xdac vt vdac d7 d6 d5 d4 d3 d2 d1 d0 low low low low low vdd 0 rdac
 
 * reference and parallel strings on SENSE
 xarray rmt rlt sense rpb 0 refarray

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases on paper. A second reading of the plan and the specification added cases 11 to 13. A later change to the plan (wider RDAC segments, RL and RM split into more units, a NOR set-reset latch behind inverters in the comparator, and device bypass in the channel benches) was reviewed the same way, with the specification and the changed plan only, and added cases 14 to 19. The top step for sensors above about 63 Mohm was reviewed the same way before it was built, with the specification, the changed plan and the built design's figures, and added cases T1 to T5. A review of the built design's netlists and benches added cases R1 to R8, each a weakness of a bench rather than of the plan. Drawing the comparator and the reference array was reviewed the same way before design work, with the built design's netlists and figures, and added cases D1 to D7 and three repairs of the landed design, P1 to P3. The table keeps each finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where no run covers a finding yet, the table says so.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases on paper. A second reading of the plan and the specification added cases 11 to 13. A later change to the plan (wider RDAC segments, RL and RM split into more units, a NOR set-reset latch behind inverters in the comparator, and device bypass in the channel benches) was reviewed the same way, with the specification and the changed plan only, and added cases 14 to 19. The top step for sensors above about 63 Mohm was reviewed the same way before it was built, with the specification, the changed plan and the built design's figures, and added cases T1 to T5. A review of the built design's netlists and benches added cases R1 to R8, each a weakness of a bench rather than of the plan. Drawing the comparator and the reference array was reviewed the same way before design work, with the built design's netlists and figures, and added cases D1 to D7 and three repairs of the landed design, P1 to P3. Fine mode was reviewed the same way before design work and added cases F1 to F5. The table keeps each finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where no run covers a finding yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,28 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - benches/model.py had grown to 797 lines (its level-search deck builder alone 196), and channel.py's top-step deck repeated the conversion deck's supply, reference and latch lines.
      - The model's code is split into block runs, level search, run and sweep files, and both channel decks take their common lines from one function. The decks written are byte-identical, and the model bench's 26 figures at tt did not move.
      - ``model`` at tt before and after the split; ``make test``.
+   * - F1
+     - serious
+     - A vernier at the foot of a string hung from a fixed VT raises tap k by (v/16)(256 - k)/256 LSB, not v/16: half a step at mid-scale, so the fine DNL fails by geometry and every sensor above mid-scale reads f = 15.
+     - Four complementary sections at the top of the string, shorted wherever the foot's are open, so the string always holds 256 15/16 segments and every tap moves by v/16 of a segment; both ends shorted in the standard mode. The range map's fine estimate uses 256 15/16 segments.
+     - ``rdac_fine_dnl`` at every corner (0.097 to 0.115 fine step against 0.25); ``fine_accuracy`` at every corner (1 kohm); the ``vernier_gates`` fault.
+   * - F2
+     - moderate
+     - The fine-mode budget listed quantization and temperature only; with switch spread, comparator, leakage and trim the corners sum to 3.65%, 3.95% at 112.5 Mohm, with mismatch beside it, and the trim's resolution is set by the comparator's mid-rail offset.
+     - The fine-mode row is 4% at every corner, 3% the aim; the trim's resolution is stated as 0.16% in the datasheet.
+     - ``fine_accuracy`` at every corner (1 kohm: 1.005%, 0.107% and 2.352% at slow, tt and fast, run singly). The sweep with and without the temperature correction is not built yet (signoff/pending, fine_sweep).
+   * - F3
+     - moderate
+     - Five fine-mode points at three corners add 37 to 53 core-minutes, which takes CI past 45 minutes.
+     - One fine-mode conversion per corner in CI, after its fine trim; the other points in ``make fine``.
+     - ``fine_accuracy`` in CI; the README's timing table. ``make fine`` is written and not yet run (signoff/pending, fine_points).
+   * - F4
+     - minor
+     - Tap 0's leaf of the tree was wired to VSS, so a fine search after low code 0 kept VDAC at 0 V and a 20 ohm sensor read 38 ohm.
+     - Tap 0's leaf connects to the string's foot node, below which the foot's sections sit.
+     - The vernier bench at tap 0 (0.097 to 0.119 fine step, no row); the logic bench's fine cases at low code 0 and a 20 ohm sensor on the model. The 20 ohm transistor conversion is in ``make fine``, not yet run.
+   * - F5
+     - minor
+     - The channel decks run at reltol 1e-3 with bypass, and the comparator's band of repeated decisions was not budgeted against a fine step.
+     - ``make fine-repeat`` converts one sensor at the standard tolerances and at reltol 1e-4 and 1e-5 without bypass and prints the spread of the comparator input at the vernier decisions; the band and the noise estimate are stated against a quarter of a fine step in the datasheet.
+     - ``fine_repeat`` at tt and 1 kohm (design notes, section Fine-mode tolerances). The model comparison of fine codes within 2 codes is not built yet (signoff/pending, fine_model).

@@ -11,9 +11,9 @@ set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
 # Drivers and loads
-set hub_inputs [get_ports {start rst_n}]
-set switch_outputs [get_ports {d[*] b[*] enr eni selm sell enp ent selv}]
-set hub_outputs [get_ports {flag[*] code[*] done}]
+set hub_inputs [get_ports {start fine rst_n}]
+set switch_outputs [get_ports {d[*] b[*] enr eni selm sell enp ent selv vernier[*] fine_string}]
+set hub_outputs [get_ports {flag[*] code[*] fine_code[*] done}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $hub_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports cmp]
 set_load 0.02 [all_outputs]
@@ -23,12 +23,16 @@ set_load 0.30 [get_ports {d[0]}]
 set_load 0.15 [get_ports {d[1]}]
 set_load 0.08 [get_ports {d[2]}]
 
+# The vernier's section switches are sized for 15 ohm at the slow corner. Until the RDAC with its
+# vernier is drawn, each vernier line and the fine line are given the load of d[0].
+set_load 0.30 [get_ports {vernier[*] fine_string}]
+
 # Port budgets
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 # Hub inputs
-# The hub launches START and releases RST_N from its own registers on the rising edge of CLK.
+# The hub launches START and FINE and releases RST_N from its own registers on the rising edge of CLK.
 set_input_delay {*}$outside -max 20 $hub_inputs
 set_input_delay {*}$outside -min 0 $hub_inputs
 

@@ -8,9 +8,13 @@ module model_convert;
     localparam int  MAX_CLOCKS = 20;
 
     real        rsense;
-    logic       clk, rst_n, start, cmp, enr, eni, selm, sell, enp, ent, selv, done;
+    logic       clk, rst_n, start, cmp, enr, eni, selm, sell, enp, ent, selv, fine_string, done;
     logic [7:0] d, b, code;
+    logic [3:0] vernier, fine_code;
     logic [2:0] flag;
+
+    // Standard mode
+    logic       fine = 1'b0;
 
     // Every port meets the signal of its own name
     oshen_ladder_model dut (.*);

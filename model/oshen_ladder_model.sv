@@ -32,12 +32,15 @@ module oshen_ladder_model #(
     input  logic       enp,
     input  logic       ent,
     input  logic       selv,
+    input  logic [3:0] vernier,
+    input  logic       fine_string,
     output logic       cmp
 );
 
     localparam int  MAX_LEVELS = 64;
     localparam real OPEN_OHM   = 1.0e12;
     localparam real SHORT_OHM  = 1.0e-3;    // a shorted sensor keeps a finite conductance, so no 1/0 reaches SENSE
+    localparam real FINE_SEGMENTS = 256.0 + 15.0 / 16.0;
 
     real offset_level [0:MAX_LEVELS-1];
     real offset_value [0:MAX_LEVELS-1];
@@ -132,7 +135,7 @@ module oshen_ladder_model #(
         return inl[code];
     endfunction
 
-    real g_ref, g_ground, i_dac, leak, load, vt, sense, vdac, reference;
+    real g_ref, g_ground, i_dac, leak, segments, tap_raise, load, vt, sense, vdac, reference;
 
     // Divider and IDAC into SENSE
     always @* begin
@@ -141,7 +144,11 @@ module oshen_ladder_model #(
         i_dac    = eni ? b * ILSB_A : 0.0;
         leak     = ent ? LEAK_TOP_A : LEAK_A;
 
-        load = 1.0 / (1.0 / RSTRING_OHM + series(g_ref, g_ground));
+        // Fine mode holds 15/16 of a segment more in the string and raises every tap by v/16
+        segments  = fine_string ? FINE_SEGMENTS : 256.0;
+        tap_raise = fine_string ? vernier / 16.0 : 0.0;
+
+        load = 1.0 / (1.0 / (RSTRING_OHM * segments / 256.0) + series(g_ref, g_ground));
         vt   = enr ? VDD_V * load / (load + RTOP_OHM) : 0.0;
 
         if (g_ref + g_ground > 0.0)
@@ -149,7 +156,7 @@ module oshen_ladder_model #(
         else
             sense = VDD_V;
 
-        vdac      = vt * (d + tap_error(d)) / 256.0;
+        vdac      = vt * (d + tap_error(d) + tap_raise) / segments;
         reference = selv ? VCM_V : vdac;
     end
 

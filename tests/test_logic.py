@@ -29,6 +29,11 @@ class ParseBench(unittest.TestCase):
         with self.assertRaises(logic.LogicError):
             logic.parse_bench(case_text("logic_bench_garbled.log"))
 
+    def test_garbled_fine_case_fails(self):
+        text = case_text("logic_bench_pass.log").replace("expected flag 3 code 100 fine 9", "expected flag 3 code 100 fine")
+        with self.assertRaises(logic.LogicError):
+            logic.parse_bench(text)
+
     def test_truncated_output_fails(self):
         with self.assertRaises(logic.LogicError):
             logic.parse_bench(case_text("logic_bench_truncated.log"))
@@ -95,7 +100,7 @@ class ParseReset(unittest.TestCase):
             logic.parse_reset(text)
 
     def test_short_sample_fails(self):
-        text = case_text("logic_reset_pass.log").replace("105 bits", "102 bits")
+        text = case_text("logic_reset_pass.log").replace("132 bits", "129 bits")
         with self.assertRaises(logic.LogicError):
             logic.parse_reset(text)
 

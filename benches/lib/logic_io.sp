@@ -10,21 +10,25 @@ C1 OUT VSS 10f ; wire estimate
 .ends logic_buffer
 
 * Range-select logic in Icarus with its bridges and output drivers
-.subckt sar_logic CLK RST_N START CMP
-+ D7 D6 D5 D4 D3 D2 D1 D0 B7 B6 B5 B4 B3 B2 B1 B0 ENR ENI SELM SELL ENP ENT SELV
-+ FLAG2 FLAG1 FLAG0 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE VDD VSS
+.subckt sar_logic CLK RST_N START FINE CMP
++ D7 D6 D5 D4 D3 D2 D1 D0 B7 B6 B5 B4 B3 B2 B1 B0 ENR ENI SELM SELL ENP ENT SELV V3 V2 V1 V0 VFINE
++ FLAG2 FLAG1 FLAG0 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FCODE3 FCODE2 FCODE1 FCODE0 DONE VDD VSS
 
 * Sample the inputs at half the supply
-AIN [RST_N START CMP CLK] [drst dstart dcmp dclk] logic_in
+AIN [RST_N START FINE CMP CLK] [drst dstart dfine dcmp dclk] logic_in
 .model logic_in adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd})
 
-ALOGIC [drst dstart dcmp dclk]
+ALOGIC [drst dstart dfine dcmp dclk]
 + [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db7 db6 db5 db4 db3 db2 db1 db0 denr deni dselm dsell denp dent dselv
-+  dflag2 dflag1 dflag0 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone] ladder_sar_model
++  dv3 dv2 dv1 dv0 dvfine
++  dflag2 dflag1 dflag0 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dfcode3 dfcode2 dfcode1 dfcode0
++  ddone] ladder_sar_model
 
 * Drive the cells' inputs through buffers with 1 ns edges
-AOUT [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db7 db6 db5 db4 db3 db2 db1 db0 denr deni dselm dsell denp dent dselv]
-+ [pd7 pd6 pd5 pd4 pd3 pd2 pd1 pd0 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 penr peni pselm psell penp pent pselv] logic_out
+AOUT [dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db7 db6 db5 db4 db3 db2 db1 db0 denr deni dselm dsell denp dent dselv
++  dv3 dv2 dv1 dv0 dvfine]
++ [pd7 pd6 pd5 pd4 pd3 pd2 pd1 pd0 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 penr peni pselm psell penp pent pselv
++  pv3 pv2 pv1 pv0 pvfine] logic_out
 .model logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
 XBD7 pd7 D7 VDD VSS logic_buffer
 XBD6 pd6 D6 VDD VSS logic_buffer
@@ -49,10 +53,15 @@ XBSELL psell SELL VDD VSS logic_buffer
 XBENP penp ENP VDD VSS logic_buffer
 XBENT pent ENT VDD VSS logic_buffer
 XBSELV pselv SELV VDD VSS logic_buffer
+XBV3 pv3 V3 VDD VSS logic_buffer
+XBV2 pv2 V2 VDD VSS logic_buffer
+XBV1 pv1 V1 VDD VSS logic_buffer
+XBV0 pv0 V0 VDD VSS logic_buffer
+XBVFINE pvfine VFINE VDD VSS logic_buffer
 
 * Bring the result out for measurement
-ARES [dflag2 dflag1 dflag0 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
-+ [FLAG2 FLAG1 FLAG0 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] logic_out
+ARES [dflag2 dflag1 dflag0 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dfcode3 dfcode2 dfcode1 dfcode0]
++ [FLAG2 FLAG1 FLAG0 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FCODE3 FCODE2 FCODE1 FCODE0] logic_out
 
 * Slow DONE's edge so the result has settled when DONE crosses mid-rail
 ADONE [ddone] [DONE] done_out

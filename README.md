@@ -41,7 +41,7 @@ Every figure below comes from the sign-off run of CI on a clean clone of commit 
 | `function_corners`, done within 20 clocks, code in its window | yes | yes at 3.16 kohm, 316 kohm and 31.6 Mohm | every corner |
 | `model`, model against transistors, 100 kohm to 1 Mohm | within 1 LSB | 0 LSB | model and schematic, every corner |
 | `logic_bench` and `logic_reset` | 0 failures, 0 unknowns | 0 failures, 0 unknowns | RTL with the model, Icarus |
-| `flow_violations` and the four slacks, 5% derate | 0, at least 0 ns | 0 violations, worst hold slack 0.269 ns | routed logic, slow and fast |
+| `flow_violations` and the four slacks, 5% derate | 0, at least 0 ns | 0 violations, worst hold slack 0.172 ns | routed logic, slow and fast |
 | `accuracy_top`, 112.5 Mohm (stretch) | at most 10% | 4.91% (0.005% at tt, 1.21% at slow) | fast, top step |
 
 ![Resistance error after one gain trim, model sweep and transistor points](doc/accuracy.png)
@@ -68,6 +68,8 @@ These commands do all the set-up on a fresh machine with the tools of the image 
 | `make extract` | extracts each GDS with equal parallel devices merged and the poly sidewall estimate added, for the channel benches |
 | `make layout-plot`, `make flow-plot` | write doc/comparator_layout.png, doc/refarray_layout.png, doc/idac_layout.png and doc/logic_layout.png from their GDS files |
 | `make crossings` | runs the block benches at the crossed corners, outside CI (about 20 minutes on 6 cores) |
+| `make fine` | converts 13 sensors from 20 ohm to 112.5 Mohm in fine mode at every corner, outside CI |
+| `make fine-repeat RSENSE=1k` | converts one sensor in fine mode at three tolerances at every corner and prints the spread of the vernier decisions |
 
 `make signoff` runs the whole sign-off of every configuration, as CI does. Any `signoff sim signoff/oshen_ladder.toml BENCH --corner CORNER` runs one bench at one corner while you work.
 
@@ -85,6 +87,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | `idac_swapped_drains` | every unit's mirror drain and cascode drain go to each other's tracks (layout/idac.tcl) | `lvs`, in signoff/idac.toml |
 | `logic_top_start` | the hand-over to the top step is compared with 251 instead of 252 (rtl/ladder_sar.sv), so coarse code 251 runs the top step | `logic_bench`, in signoff/oshen_ladder.toml |
 | `rl_select_width` | RL's select switch is drawn at RM's 4 um instead of 50 um (circuits/refsw.sp), which adds 1.0 to 1.4 kohm to RL, and the trim against RM cannot correct it | `rl_select` (RL's select switch against the range map, from an operating point) at every corner, in signoff/oshen_ladder.toml |
+| `vernier_gates` | the gates of the foot switches of vernier bits 0 and 1 are exchanged (circuits/gen/strings.py and circuits/rdac.sp) | `rdac_fine_dnl` at every corner, in signoff/oshen_ladder.toml |
 | `comparator_latch_gates` | in one half of the StrongARM the cross-coupled NMOS and PMOS have gate and drain exchanged (layout/comparator.tcl) | `lvs`, in signoff/comparator.toml |
 
 ## How it works
@@ -102,11 +105,22 @@ A conversion starts on the rising clock edge that samples START. The logic sets 
 
 In the divider steps (coarse, low and top) a bit is kept when SENSE is above the tap. In the high step a bit is kept when SENSE is below VCM, because more current raises SENSE. VT is pulled to ground through the high step and after DONE, so that no off switch on SENSE sees the supply.
 
+### Fine mode
+
+With FINE high at START, every divider step is followed by a four-bit vernier search that raises the RDAC's taps in sixteenths of a segment. The string carries four sections of 1/2, 1/4, 1/8 and 1/16 of a segment at each end, built from its own segment unit and shorted by 60 um NMOS switches at the foot and 300 um PMOS switches at the top (at most 13.9 ohm at slow). For vernier code v the foot's sections of the bits set in v are open and the top's are shorted, and the other way round for the bits clear, so the string always holds 256 15/16 segments and every tap, tap 0 included, rises by v/16 of a segment. The logic holds D at the divider step's code c, searches V from its MSB with the divider's keep rule, and returns the fine code f on FCODE. DONE rises after 12 or 20 clocks. Coarse codes 241 to 251 run the top step in fine mode, so every result is a divider reading, and the estimate is Rs = G Rref (c + phi)/(256 15/16 - c - phi) with phi = (f + 1/2)/16. In the standard mode both ends of the string are shorted and FCODE reads 0.
+
+| figure | limit | slow | tt | fast | run |
+|---|---|---|---|---|---|
+| fine DNL at the taps nearest 0.1, 0.5 and 0.9 VT (`rdac_fine_dnl`) | 0.25 fine step | 0.097 | 0.097 | 0.115 | `signoff sim signoff/oshen_ladder.toml rdac_fine --corner C`, schematic RDAC |
+| error at 1 kohm after a fine-mode trim (`fine_accuracy`) | 4% | 1.005% | 0.107% | 2.352% | `signoff sim signoff/oshen_ladder.toml fine --corner C --at rsense=1k`, comparator, array and IDAC extracted, at reltol 1e-4 without bypass |
+
+The fine-mode rows above were run one bench at a time before the CI run. The datasheet gives the range map, the trim and the open items of fine mode.
+
 ### Blocks
 
 | block | file | contents |
 |---|---|---|
-| rdac | `circuits/rdac.sp` | 256 equal high-poly segments (5.73 by 67.69 um, 1.0 Mohm in all) and an 8-level tree of 2 um switches, NMOS-only in the bottom quarter and PMOS-only in the top quarter. Generated by `circuits/gen/strings.py` |
+| rdac | `circuits/rdac.sp` | 256 equal high-poly segments (5.73 by 67.69 um, 1.0 Mohm in all), a four-section vernier at each end, and an 8-level tree of 2 um switches, NMOS-only in the bottom quarter and PMOS-only in the top quarter. Generated by `circuits/gen/strings.py` |
 | refarray | `circuits/refarray.sp`, `layout/refarray.tcl` | drawn array of every 40 kohm unit (0.69 by 83.82 um): RM (two strings of 50 in parallel), RL (16 strings of four in parallel) and RP (256 in series), on one centroid in a ring of dummies. Generated by `circuits/gen/strings.py` |
 | refsw | `circuits/refsw.sp` | 20 um PMOS top switch with pull-down (ENR), and the high-threshold PMOS select switches of RM and RL at the VT side, with their inverters |
 | rpsw | `circuits/rpsw.sp` | RP's NMOS switch to ground (ENP, high step) and its 4 by 1 um high-threshold PMOS switch to VT (ENT, top step) with its own inverter. Generated by `circuits/gen/strings.py` |
@@ -115,7 +129,7 @@ In the divider steps (coarse, low and top) a bit is kept when SENSE is above the
 | bias | `circuits/bias.sp` | 244 units of the IDAC geometry on VBP, 2.0 uA into the comparator |
 | comparator | `circuits/comparator.sp`, `layout/comparator.tcl` | drawn: reference select (VDAC or VCM), folded preamplifier with low-threshold NMOS (70 by 8 um) and PMOS (320 by 8 um) pairs and 2.85 um poly fold and load resistors, second gain stage, StrongARM latch, and inverters into a NOR SR latch |
 | oshen_ladder | `circuits/oshen_ladder.sp` | top level of the channel with its inter-block wire estimates |
-| ladder_sar | `rtl/ladder_sar.sv` | range-select SAR logic |
+| ladder_sar | `rtl/ladder_sar.sv` | range-select SAR logic, with the vernier search of fine mode |
 | model | `model/oshen_ladder_model.sv` | real-number model of the channel around the same logic, with parameters from block simulations at each corner |
 
 The pins, the range map, the trim procedure and the accuracy per decade are in the datasheet (doc/datasheet.md).

@@ -13,7 +13,7 @@ Below about 15 Mohm the sensor and an on-chip poly reference form a divider from
 | conversion time | 8 or 16 clocks | 8 or 16 ms at the 1 kHz clock |
 | supply current | 16.8 uA | tt, no sensor excitation, limit 50 uA |
 | supply and temperature | 1.62 to 1.98 V, 0 to 70 C | |
-| drawn area | IDAC array 156.6 by 118.2 um, logic block 82.4 by 82.4 um | the other blocks are not drawn yet |
+| drawn area | IDAC array 156.6 by 118.2 um, logic block 104.1 by 104.1 um | the other blocks are not drawn yet |
 
 ## Pins
 
@@ -27,8 +27,10 @@ Below about 15 Mohm the sensor and an on-chip poly reference form a divider from
 | CLK | in | conversion clock, 1 kHz |
 | RST_N | in | asynchronous reset, active low |
 | START | in | starts a conversion; sampled on a rising edge of CLK |
+| FINE | in | fine mode when high; sampled with START |
 | FLAG[2:0] | out | range flag of the last conversion |
 | CODE[7:0] | out | code of the last conversion |
+| FCODE[3:0] | out | fine code of the last conversion in fine mode, 0 in the standard mode |
 | DONE | out | high when FLAG and CODE are valid |
 
 ## Operating conditions
@@ -164,6 +166,34 @@ Outside 1 kohm to 10 Mohm the codes are coarser. Below 1 kohm the low step has o
 
 With mismatch, the sign-off run converts 1 kohm and 100 kohm at the fast corner in 6 samples, each with its own trim, and reads at most 4.66%. In every sample both points read the same codes as without mismatch, and only SENSE at the last decision moved, by up to 0.11 mV over the 6 samples.
 
+## Fine mode
+
+Hold FINE high while START is sampled to convert in fine mode. Every divider step (coarse, low and top) is then followed by a four-bit vernier search, and FCODE[3:0] returns the fine code f beside FLAG and CODE. The RDAC string holds 256 15/16 segments throughout a fine-mode conversion, the divider steps run with the vernier at 0, and DONE rises 12 clocks after the START edge when the coarse code stands and 20 clocks after it when a second step follows (12 or 20 ms at 1 kHz). In the standard mode FCODE reads 0 and the conversion is the one described above.
+
+| step in fine mode | coarse codes | reference |
+|---|---|---|
+| low | 0 to 23 | RL |
+| coarse | 24 to 240 | RM |
+| top | 241 to 255 | RP from VT |
+
+Fine mode has no high step, so every result is a divider reading:
+
+Rs = G Rref (c + phi)/(256 15/16 - c - phi), with phi = (f + 1/2)/16
+
+with Rref the step's reference of the range map. A fine code is 0.1% of the sensor at Rs = Rref and 0.3% at the range edges. Top code 255 with fine code 15 marks an open sensor.
+
+The gain trim runs in fine mode too, with the same 1 Mohm at 27 C and 1.8 V, and G = 1 Mohm over the fine estimate. Its resolution is set by the comparator's mid-rail offset (3 sigma of 0.242 mV at 4.5 mV per percent, about 0.16%), not by the code.
+
+| figure | limit | slow | tt | fast |
+|---|---|---|---|---|
+| fine DNL over the 16 vernier codes at the taps nearest 0.1, 0.5 and 0.9 VT (`rdac_fine_dnl`) | 0.25 fine step | 0.097 | 0.097 | 0.115 |
+| fine DNL at tap 0, no row | | 0.097 | 0.098 | 0.119 |
+| error at 1 kohm after a fine-mode trim, no mismatch (`fine_accuracy`) | 4% (3% aim) | 1.005% | 0.107% | 2.352% |
+
+The DNL comes from operating points of the schematic RDAC (`signoff sim signoff/oshen_ladder.toml rdac_fine --corner C`). The error at 1 kohm comes from one fine-mode trim and one 20-clock conversion per corner with the comparator, the array and the IDAC extracted, run at reltol 1e-4 without bypass before the sign-off run, which holds the row at the standard conversion's tolerances (`signoff sim signoff/oshen_ladder.toml fine --corner C --at rsense=1k`).
+
+A fine step is 0.44 mV at 1.8 V and 0.39 mV at 1.62 V. The comparator's input-referred noise estimate (0.052 to 0.084 mV rms) and the half width of its band of repeated decisions (0.02 to 0.12 mV) are each under a quarter of a fine step (0.10 to 0.11 mV). The fine-mode error per decade from the model, with and without the hub's temperature correction, has not been computed yet, and the other fine-mode points (`make fine`) have not been run.
+
 ## Supply current and conversion time
 
 The supply current is averaged over one conversion of a 1 Mohm sensor, less the current that flows through the sensor, by the `supply` bench of the sign-off run:
@@ -251,17 +281,17 @@ The range-select logic (`rtl/ladder_sar.sv`) runs the coarse step, picks the fin
 
 | figure | limit | value | command |
 |---|---|---|---|
-| testbench failures (`logic_bench`) | 0 | 0 over 522 cases and 7,335 checks | `make logic-bench` |
-| unknown or floating outputs after reset and through one conversion (`logic_reset`) | 0 | 0 over 910 output bits | `make logic-bench` |
+| testbench failures (`logic_bench`) | 0 | 0 over 1,167 cases and 20,031 checks, both modes | `make logic-bench` |
+| unknown or floating outputs after reset and through one conversion (`logic_reset`) | 0 | 0 over 1,144 output bits | `make logic-bench` |
 | routing, antenna and DRC violations after the flow (`flow_violations`) | 0 | 0 | `make flow` |
-| setup slack at the slow corner (`flow_setup_slow`) | at least 0 | 49,997.3 ns | `make flow` |
-| hold slack at the slow corner (`flow_hold_slow`) | at least 0 | 0.459 ns | `make flow` |
-| setup slack at the fast corner (`flow_setup_fast`) | at least 0 | 49,999.1 ns | `make flow` |
-| hold slack at the fast corner (`flow_hold_fast`) | at least 0 | 0.269 ns | `make flow` |
+| setup slack at the slow corner (`flow_setup_slow`) | at least 0 | 49,997.11 ns | `make flow` |
+| hold slack at the slow corner (`flow_hold_slow`) | at least 0 | 0.4255 ns | `make flow` |
+| setup slack at the fast corner (`flow_setup_fast`) | at least 0 | 49,999.00 ns | `make flow` |
+| hold slack at the fast corner (`flow_hold_fast`) | at least 0 | 0.1721 ns | `make flow` |
 
-The testbench converts sensors across every flag, at both window edges of each step, both sides of the hand-over from the high to the top step, every top-step code from 220 up, a short and an open sensor, and top code 0 with a sensor that falls once the top step has begun. It applies a START and a reset during the coarse, high and top steps, and checks that ENR stays high and ENP low through the top step. It takes the expected flag and code from the range map that it computes itself, not from the logic. The reset test counts every output that is unknown or floating after reset and through one conversion.
+The testbench converts sensors in both modes across every flag, at both window edges of each step, both sides of the hand-over from the high to the top step, every top-step code from 220 up, a short and an open sensor, and top code 0 with a sensor that falls once the top step has begun. It applies a START and a reset during the coarse, high and top steps, and checks that ENR stays high and ENP low through the top step. In fine mode it covers every low, coarse and top code with its vernier search, all 16 fine codes at four codes, both sides of the fine-step and hand-over edges (coarse 241 enters the top step), a short, a 20 ohm and an open sensor, and a START or a reset during the fine bits. It takes the expected flag, code and fine code from the range map that it computes itself, not from the logic. The reset test counts every output that is unknown or floating after reset and through one conversion.
 
-The flow runs at the specification's 1 kHz clock with a 5% derate (1.05 late, 0.95 early). The slow corner is timed with the kit's ss views at 1.60 V and -40 C and 100 C, and the fast corner with the ff views at 1.95 V and the same two temperatures, and each corner keeps its worse slack. The kit has no view at 1.62 V or 1.98 V, and their 20 to 30 mV differ by less than the derate. CMP is given 100 us after the falling edge, and the channel switches must be set 50 us after the rising edge, which is why the setup slack is close to 50 us. Wire RC is the flow's nominal extraction at both corners. The routed block has 2,595 um2 of design area, 43% of its core, on a die of 82.4 by 82.4 um. The flow's own LVS step (`make lvs`) fails as installed and is not run.
+The flow runs at the specification's 1 kHz clock with a 5% derate (1.05 late, 0.95 early). The slow corner is timed with the kit's ss views at 1.60 V and -40 C and 100 C, and the fast corner with the ff views at 1.95 V and the same two temperatures, and each corner keeps its worse slack. The kit has no view at 1.62 V or 1.98 V, and their 20 to 30 mV differ by less than the derate. CMP is given 100 us after the falling edge, and the channel switches must be set 50 us after the rising edge, which is why the setup slack is close to 50 us. Wire RC is the flow's nominal extraction at both corners. The routed block has 4,220 um2 of design area, 42% of its core, with 336 cells, on a die of 104.1 by 104.1 um. The figures in this table come from `signoff sim signoff/oshen_ladder.toml logic_bench logic_reset flow` on the logic with fine mode. The flow's own LVS step (`make lvs`) fails as installed and is not run.
 
 ![Routed range-select logic](logic_layout.png)
 

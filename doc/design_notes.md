@@ -4,7 +4,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 ## d_cosim output wider than 32 bits hangs
 
-The logic's outputs were first packed into one 34-bit vector. ngspice then stopped at the first time point without an error. A d_cosim port of Icarus carries at most 32 bits, so the outputs are split into a 22-bit control vector and a 12-bit result vector (benches/lib/ladder_sar_cosim.sv). ngspice lists the first node of a vector as its most significant bit.
+The logic's outputs were first packed into one 34-bit vector. ngspice then stopped at the first time point without an error. A d_cosim port of Icarus carries at most 32 bits, so the outputs are split into a control vector and a result vector (benches/lib/ladder_sar_cosim.sv), 28 and 16 bits wide since the vernier lines and the fine code were added. ngspice lists the first node of a vector as its most significant bit.
 
 ## ivlng loses the logic when the run folder's path has a dot
 
@@ -300,4 +300,84 @@ With the comparator extracted and its PMOS pair at 320 um, rdac_settle read 54.1
 
 ## CI over its 45 minutes
 
-The clean-clone CI run of d91c2b8 took 46.7 minutes on 8 cores, against 39.8 minutes before the comparator and the array were drawn. The rows of signoff/oshen_ladder.toml took 40.2 minutes of it, because every channel run now simulates the two extracted blocks (19% more CPU a conversion), and the three drawn blocks' own configurations about 2 minutes. No bench was moved out of CI yet, and signoff/pending lists the figure. The configurations run one after another, and the channel's run leaves cores idle near its end, so running the small configurations beside it is the first thing to try.
+The clean-clone CI run of d91c2b8 took 46.7 minutes on 8 cores, against 39.8 minutes before the comparator and the array were drawn. The rows of signoff/oshen_ladder.toml took 40.2 minutes of it, and their runs kept all eight cores busy (19,160 core-seconds of runs in 2,413 s), so running the small configurations beside it would have saved little. A channel run's time splits into set-up and the transient: at tt and 31.6 Mohm, ngspice spent about 25 s of 90 s on expanding and parsing the netlist, most of it on the kit's poly units, of which the drawn array held 428 dummies with every terminal on VSS. Three changes cut the work without touching a figure:
+- The merged netlists leave out every device whose terminals are all one net. The array's dummies carry no current and no changing charge, and leaving them out saved 4 to 5 s of set-up in every run that holds the array (interleaved runs of one deck, 46.7 and 51.3 s of set-up).
+- The planted RL fault ran model_spot at three corners in the faults phase, about 200 s of one core each with five cores idle. It now falls on the new operating-point row rl_select.
+- The three drawn blocks' configurations run side by side before the channel's (121 s against 159 s one after another, on the same machine).
+
+## RDAC vernier
+
+Fine mode adds four sections at each end of the RDAC string, of 1/2, 1/4, 1/8 and 1/16 of a segment, each built from 2, 4, 8 or 16 segment units in parallel (30 units at each end, every unit its own instance). The foot's sections sit in series between VSS and FOOT, the bottom of the string, and each is shorted by an NMOS switch. The top's sections sit between TOP, the upper end of segment 256, and VT, each shorted by a PMOS switch. Tap 0's leaf of the tree sits on FOOT.
+
+| FINE | V[i] | foot section i | top section i |
+|---|---|---|---|
+| low | any | shorted | shorted |
+| high | 1 | open | shorted |
+| high | 0 | shorted | open |
+
+In fine mode the string therefore always holds 256 15/16 segments, and every tap, tap 0 included, rises by v/16 of a segment for vernier code v. A NAND of FINE and V[i] drives each foot switch, and a NOR of FINE's inverse and V[i] drives each top switch, all from the kit's 1.8 V devices inside rdac.
+
+Each switch is held under 15 ohm at ss, 1.62 V and 0 C at its own operating point. The foot switches are 60 by 0.15 um NMOS, and the top switches 300 by 0.15 um PMOS, because a PMOS with VT on its channel conducts about a fifth of an NMOS at 0 V per um. From one operating point with 1 mV across each switch:
+
+| switch | slow | tt | fast |
+|---|---|---|---|
+| foot, NMOS 60 um, channel near 0 V | 13.9 ohm | 12.5 ohm | 13.4 ohm |
+| top, PMOS 300 um, channel near VT | 13.6 ohm | 10.8 ohm | 9.3 ohm |
+
+A closed switch adds its resistance to the step where the foot's closed switches change in number, so the fine DNL follows the switch count. The largest step is from code 7 to 8, where two more foot switches close. The benches/rdac_fine.sp testbench reads the operating points of all 16 vernier codes with FINE high at the taps nearest 0.1, 0.5 and 0.9 VT (26, 128 and 230), with VT held at the corner's supply, and takes each step against 1/16 of the tap's own segment. It also reads the same taps in the standard mode against k/256 of VT, and tap 0 in fine mode as a figure of its own that no row holds. The rdac_fine_dnl row holds the worst fine DNL to a quarter of a fine step at every corner.
+
+| figure | slow | tt | fast |
+|---|---|---|---|
+| fine DNL, worst of taps 26, 128 and 230 (rdac_fine_dnl, at most 0.25) | 0.097 | 0.097 | 0.115 |
+| fine DNL at tap 26 | 0.097 | 0.097 | 0.115 |
+| fine DNL at tap 128 | 0.097 | 0.092 | 0.098 |
+| fine DNL at tap 230 | 0.096 | 0.087 | 0.081 |
+| fine DNL at tap 0, no row | 0.097 | 0.098 | 0.119 |
+| standard-mode tap error, worst of the three taps | 0.0100 LSB | 0.0103 LSB | 0.0128 LSB |
+
+The fast corner reads highest, because its low poly makes a fine step fewer ohms while the NMOS switches are no stronger than at slow. In the standard mode every section is shorted, and the four closed switches at each end shift a tap by at most 4 x 14 ohm against a 3.9 kohm segment, about 0.015 LSB at the ends of the string and almost nothing at mid-scale. The figures come from `signoff sim signoff/oshen_ladder.toml rdac_fine --corner C` for each corner.
+
+The planted fault tests/faults/vernier_gates.patch exchanges the gates of the foot switches of bits 0 and 1, in the generator and in the netlist. In a patched copy the row read 1.796 fine steps at every corner (1.7961 at slow, 1.7960 at tt and 1.7954 at fast), at tap 26. An error at the foot alone moves tap k by (256 - k)/256 of itself, so the same fault reads 1.00 at tap 128, 0.21 at tap 230 and 2.00 at tap 0. The row needs its low tap to catch a fault of the foot's switches.
+
+| standard-mode figure | before the vernier | with the vernier |
+|---|---|---|
+| rdac_inl at tt, samples 1 and 2 (at most 0.037 LSB) | 0.0178 and 0.0106 LSB | 0.0258 and 0.0136 LSB |
+| rdac_settle at slow (at most 50 us) | 34.41 us | 34.43 us |
+
+These come from `signoff sim signoff/oshen_ladder.toml rdac_inl --corner tt --samples 2` and `signoff sim signoff/oshen_ladder.toml rdac_settle --corner slow`. The tap error of sample 1 rises by 0.008 LSB, within the 0.013 LSB by which the closed switches move a tap next to the foot at tt. The row's 30 samples have not been run with the vernier.
+
+## RDAC operating points need gmin stepping
+
+The first version of the vernier testbench took 8 minutes at slow for 67 operating points, because every point fell back to dynamic gmin stepping and took about 400 iterations. The tree is the cause. Without it the same string converged in 12 iterations, and the netlist from before the vernier converged in 43 iterations only through its matrix order, because two added sources on unused ports made it take 260 iterations with gmin stepping. KLU converged in the standard mode, but in fine mode at these tolerances its gmin and source stepping both failed. A fallback transient operating point cannot be trusted here, because one with the stepping turned off left VDAC 5 mV off. The testbench now keeps the sparse solver, sweeps each code with a DC sweep, and prints no figure when a segment is more than 5% away from VT/256.9375. It takes about 6 minutes at slow, 3 minutes at tt and under 2 minutes at fast on one core.
+
+## Fine-mode tolerances
+
+A fine step is 0.44 mV at 1.8 V, and the channel decks run at reltol 1e-3 with device bypass. To see whether that moves a vernier decision, one fine-mode conversion of 1 kohm at tt was run at three tolerances (`signoff sim signoff/oshen_ladder.toml fine_repeat --corner tt --at rsense=1k`, the comparator, the array and the IDAC extracted). The comparator input (SENSE less VDAC) at the four vernier decisions read:
+
+| tolerances | decisions 1 to 4 | fine code | CPU |
+|---|---|---|---|
+| reltol 1e-3, bypass (the standard conversion's) | -2.1645, -0.4394, +0.4229, +0.0124 mV | 2 | 166 s |
+| reltol 1e-4, vntol 1e-7, no bypass | -2.1482, -0.4231, +0.4392, +0.0287 mV | 3 | 327 s |
+| reltol 1e-5, vntol 1e-8, no bypass | -2.1460, -0.4209, +0.4414, +0.0309 mV | 3 | 589 s |
+
+The three agree within 18.5 uV, 0.042 of a fine step against the eighth that fine mode allows, and the two tighter runs within 2.2 uV. The standard tolerances therefore stand for the fine-mode rows, at half the CPU of the next setting. The fine code differs by one between them, because the last decision sat 12 to 31 uV above the tap, inside the comparator's own offset at that level, where either code is correct. Three runs of the same deck with step limits of 25, 22 and 19 us gave identical inputs to 0.1 uV, so the step limit is not what sets the decisions. A first fine-mode conversion at the tighter setting read 0.107% at tt, 1.005% at slow and 2.352% at fast at 1 kohm.
+
+## Fine-mode sequence in the logic
+
+FINE is sampled with START into the register that drives the RDAC's FINE line, so the line is high from the first coarse trial to DONE and a later change of the input has no effect. The divider steps run as in the standard mode with V at 0, except that coarse codes 241 to 251 select the top step. A divider step that would end the conversion (coarse, low or top) instead holds its code on D, leaves every switch as it was, and sets V to 8. Each of the next four clocks keeps or clears one vernier bit on CMP as a divider step does, and the fourth writes the flag, the code and the fine code and raises DONE, after 12 clocks for a coarse result and 20 otherwise. DONE and reset clear D, V and FINE with the other switch lines. In the standard mode V and FINE stay low and the fine code reads 0.
+
+| port | direction | width | function |
+|---|---|---|---|
+| fine | in | 1 | fine mode, sampled with START |
+| vernier | out | 4 | vernier code v to the RDAC (V3 to V0), 0 outside the fine search |
+| fine_string | out | 1 | the RDAC's FINE line, high through a fine-mode conversion |
+| fine_code | out | 4 | fine code f, held with the flag and code until the next START |
+
+## Logic testbench out of clocks
+
+With the fine-mode cases added, logic_bench stopped at its limit of 20,000 clocks, which guards against a conversion that never ends. The standard cases use 8,749 clocks and the fine-mode cases about 13,600 more, so the limit is now 40,000.
+
+## Fine steps at low code 0
+
+A fine step at low code 0 is RL/(16 x 256 15/16), about 2.45 ohm, so a 20 ohm sensor reads to about 6% and a 12.6 ohm sensor missed a 5% round trip of the fine estimate. The short window is meant to flag a short, not to measure it. The range map's round-trip test therefore starts at 100 ohm, where a fine step is under 2.5% of the sensor.
+
