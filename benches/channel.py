@@ -488,6 +488,10 @@ def top_step_deck(corner, rsense, levels, analysis, extra):
         "* Start the comparator's latches in one consistent state",
         latch,
         "",
+        "* Start the operating point near the divider, because gmin stepping through the RDAC",
+        "* otherwise finds a false solution with SENSE above VT",
+        ".nodeset v(xchan.vt)={vdd} v(sense)={0.92*vdd}",
+        "",
         ".options klu method=gear bypass=1",
     ] + analysis + [".control", "set num_threads=1", extra, ".endc", ".end", ""]
     return "\n".join(lines)

@@ -362,6 +362,10 @@ A fine step is 0.44 mV at 1.8 V, and the channel decks run at reltol 1e-3 with d
 
 The three agree within 18.5 uV, 0.042 of a fine step against the eighth that fine mode allows, and the two tighter runs within 2.2 uV. The standard tolerances therefore stand for the fine-mode rows, at half the CPU of the next setting. The fine code differs by one between them, because the last decision sat 12 to 31 uV above the tap, inside the comparator's own offset at that level, where either code is correct. Three runs of the same deck with step limits of 25, 22 and 19 us gave identical inputs to 0.1 uV, so the step limit is not what sets the decisions. A first fine-mode conversion at the tighter setting read 0.107% at tt, 1.005% at slow and 2.352% at fast at 1 kohm.
 
+## Top step's settled point with the vernier
+
+With the vernier in the RDAC, the CI run of f7df4bd failed top_settle: the operating point of the top step's switch state converged through gmin stepping to a false solution (VT 1.218 V, SENSE 1.419 V at 1.62 V), which the bench refuses. The top-step deck now starts its operating points from a nodeset near the divider (VT at the supply, SENSE at 0.92 of it). A nodeset is only the first guess of the Newton iteration, so a point that converges is a solution of the circuit. At slow and 112.5 Mohm it settles at VT 1.6197 V and SENSE 1.4714 V, and the bench reads 0.488 mV from the third decision on, as before the vernier (`signoff sim signoff/oshen_ladder.toml top_settle --corner slow --at rsense=112.5Meg`).
+
 ## Fine-mode sequence in the logic
 
 FINE is sampled with START into the register that drives the RDAC's FINE line, so the line is high from the first coarse trial to DONE and a later change of the input has no effect. The divider steps run as in the standard mode with V at 0, except that coarse codes 241 to 251 select the top step. A divider step that would end the conversion (coarse, low or top) instead holds its code on D, leaves every switch as it was, and sets V to 8. Each of the next four clocks keeps or clears one vernier bit on CMP as a divider step does, and the fourth writes the flag, the code and the fine code and raises DONE, after 12 clocks for a coarse result and 20 otherwise. DONE and reset clear D, V and FINE with the other switch lines. In the standard mode V and FINE stay low and the fine code reads 0.
