@@ -27,14 +27,14 @@ oshen-ladder is a resistive gas-sensor front end for SKY130. It reads a metal-ox
 
 ## Results
 
-Every figure below comes from the sign-off run of CI on a clean clone of commit d91c2b8 (`signoff run signoff/oshen_ladder.toml`). The analog rows simulate the comparator, the reference array and the IDAC array extracted from their layouts and every other block as its schematic, and signoff reports such a row as "met on the schematic", because the RDAC and the switch leaves are still schematic. The logic rows run the RTL with the real-number model in Icarus, and the flow rows time the routed logic. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high poly resistance and capacitance) and fast (ff, 1.98 V, 70 C, low resistance and capacitance). The datasheet (doc/datasheet.md) gives every figure per corner, with the project's own rows, the span of each flag, the error per decade from the model and the command that made each figure.
+Every figure below comes from the sign-off runs of CI on clean clones of commits f7df4bd and a0eb754 (`signoff run signoff/oshen_ladder.toml`), which differ only in the top-step deck's starting point, so `top_settle` is taken from the second and every other row from the first. The analog rows simulate the comparator, the reference array and the IDAC array extracted from their layouts and every other block as its schematic, and signoff reports such a row as "met on the schematic", because the RDAC and the switch leaves are still schematic. The logic rows run the RTL with the real-number model in Icarus, and the flow rows time the routed logic. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high poly resistance and capacitance) and fast (ff, 1.98 V, 70 C, low resistance and capacitance). The datasheet (doc/datasheet.md) gives every figure per corner, with the project's own rows, the span of each flag, the error per decade from the model and the command that made each figure.
 
 | row | limit | worst value | where |
 |---|---|---|---|
 | `accuracy`, resistance error after one gain trim, 1 kohm to 10 Mohm | at most 8% | 4.66% | fast, 100 kohm |
 | `range_flag`, flag at 3.16 times each power of ten | correct | correct at all 18 points | every corner |
 | `idac_drop`, extracted array, 2 uA at 1.2 V | below 2% | 0.0029% | fast process, 1.62 V, 0 C |
-| `comp_offset`, sigma at mid-rail, 30 samples, extracted comparator | at most 4 mV | 0.207 mV (0.299 mV in signoff/comparator.toml, with its own bias draw) | tt |
+| `comp_offset`, sigma at mid-rail, 30 samples, extracted comparator | at most 4 mV | 0.294 mV (0.294 mV in signoff/comparator.toml) | tt |
 | `settle`, 50 Mohm with 2 pF against without | within 1 LSB | 0 LSB | every corner |
 | `supply`, without sensor excitation | at most 50 uA | 16.8 uA | tt |
 | `function_typical`, code against the nominal range map | within 1 LSB | 0 LSB at 3.16 kohm, 316 kohm and 31.6 Mohm | tt |
@@ -46,11 +46,11 @@ Every figure below comes from the sign-off run of CI on a clean clone of commit 
 
 ![Resistance error after one gain trim, model sweep and transistor points](doc/accuracy.png)
 
-The lines are the real-number model swept over 50 sensors a decade (`make sweep`) and the markers the transistor points of a sign-off run (commit 6325030), written by `doc/plot_accuracy.py`. Both predate the drawn comparator and array. The transistor points of the run above equal those of the plot at every point and corner, and the model's worst error per corner from 1 kohm to 10 Mohm (`model_sweep`) is 2.69% at tt, 3.79% at slow and 4.77% at fast, where the plot's sweep gave 2.55%, 3.79% and 4.77%.
+The lines are the real-number model swept over 50 sensors a decade (`make sweep`) and the markers the transistor points of a sign-off run (commit 6325030), written by `doc/plot_accuracy.py`. Both predate the drawn comparator and array. The transistor points of the run above equal those of the plot at every point and corner, and the model's worst error per corner from 1 kohm to 10 Mohm (`model_sweep`) is 2.69% at tt and 4.97% at fast (the corners' least and worst), where the plot's sweep gave 2.55% at tt, 3.79% at slow and 4.77% at fast. The rise at fast comes with the vernier's closed switches at both ends of the RDAC string in the standard mode.
 
 The comparator, the reference array and the IDAC array also have configurations of their own (signoff/comparator.toml, signoff/refarray.toml, signoff/idac.toml), each with its DRC, LVS, extraction and one row on the block alone.
 
-The project's own rows (the top step's open-sensor, 1 Gohm, leakage and settling rows, the model sweep, the mismatch rows of the comparator, the RDAC and the reference strings, the comparator's decision error and noise estimate) are in the datasheet, and the error budget below adds the mismatch rows to the worst accuracy points. `signoff/pending`, which CI prints, lists every open item with its figure. Every row is met, and its one entry is the CI time, which is over its 45 minutes.
+The project's own rows (the top step's open-sensor, 1 Gohm, leakage and settling rows, the model sweep, the mismatch rows of the comparator, the RDAC and the reference strings, the comparator's decision error and noise estimate) are in the datasheet, and the error budget below adds the mismatch rows to the worst accuracy points. `signoff/pending`, which CI prints, lists every open item with its figure: the CI time, which is over its 45 minutes, and the parts of fine mode that are not built yet.
 
 ## Using the channel
 
@@ -75,7 +75,7 @@ These commands do all the set-up on a fresh machine with the tools of the image 
 
 ### Sign-off
 
-The project needs the `signoff` command of the machine image. It simulates every bench of `signoff/oshen_ladder.toml` at each corner, holds each figure to the specification's limits in `signoff/oshen_ladder.limits.toml` (a locked copy, never edited), and ends with one verdict line. `signoff/comparator.toml`, `signoff/refarray.toml` and `signoff/idac.toml` do the same for each drawn block alone, with DRC, LVS and extraction, against their own locked limits. Only a last line of `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. The last CI run ended in SIGNOFF PASS for all four configurations, with every row met, the 112.5 Mohm stretch row included.
+The project needs the `signoff` command of the machine image. It simulates every bench of `signoff/oshen_ladder.toml` at each corner, holds each figure to the specification's limits in `signoff/oshen_ladder.limits.toml` (a locked copy, never edited), and ends with one verdict line. `signoff/comparator.toml`, `signoff/refarray.toml` and `signoff/idac.toml` do the same for each drawn block alone, with DRC, LVS and extraction, against their own locked limits. Only a last line of `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. The CI run of d91c2b8 ended in SIGNOFF PASS for all four configurations. The run of f7df4bd, with fine mode, ended in SIGNOFF PASS for the three drawn blocks and in SIGNOFF FAIL for the channel on `top_settle` alone, whose operating point had settled on a false solution; a0eb754 mends it, and its CI run ended in SIGNOFF PASS for all four configurations, with every row met, the 112.5 Mohm stretch row included.
 
 ### Planted faults
 
@@ -112,9 +112,9 @@ With FINE high at START, every divider step is followed by a four-bit vernier se
 | figure | limit | slow | tt | fast | run |
 |---|---|---|---|---|---|
 | fine DNL at the taps nearest 0.1, 0.5 and 0.9 VT (`rdac_fine_dnl`) | 0.25 fine step | 0.097 | 0.097 | 0.115 | `signoff sim signoff/oshen_ladder.toml rdac_fine --corner C`, schematic RDAC |
-| error at 1 kohm after a fine-mode trim (`fine_accuracy`) | 4% | 1.005% | 0.107% | 2.352% | `signoff sim signoff/oshen_ladder.toml fine --corner C --at rsense=1k`, comparator, array and IDAC extracted, at reltol 1e-4 without bypass |
+| error at 1 kohm after a fine-mode trim (`fine_accuracy`) | 4% | +1.005% | -0.189% | -2.256% | the CI run of f7df4bd, comparator, array and IDAC extracted |
 
-The fine-mode rows above were run one bench at a time before the CI run. The datasheet gives the range map, the trim and the open items of fine mode.
+The DNL comes from operating points of the schematic RDAC and agrees with the CI run of f7df4bd to the digits shown. The datasheet gives the range map, the trim and the open items of fine mode.
 
 ### Blocks
 
@@ -172,7 +172,7 @@ The plots are written by `make layout-plot` (doc/plot_layout.py) from the GDS fi
 
 ## Error budget
 
-The two worst accuracy points sit at the fast corner and read code 25 after a trim at code 137: 1 kohm in the low step (-4.02%) and 100 kohm in the coarse step (-4.66%). There a tap at x = 25.5/256 of VT moves by 1.78 mV for each percent of sensor resistance. The error budget of the architecture placed its most sensitive point at 1 kohm and slow, which reads code 21 after a trim at code 120, at 1.25 mV per percent. The trim tap moves by 4.5 mV per percent at 1.8 V. The mismatch terms below are taken from the mismatch rows of the same sign-off run (comparator extracted, array extracted) and added to each point's corner error.
+The two worst accuracy points sit at the fast corner and read code 25 after a trim at code 137: 1 kohm in the low step (-4.02%) and 100 kohm in the coarse step (-4.66%). There a tap at x = 25.5/256 of VT moves by 1.78 mV for each percent of sensor resistance. The error budget of the architecture placed its most sensitive point at 1 kohm and slow, which reads code 21 after a trim at code 120, at 1.25 mV per percent. The trim tap moves by 4.5 mV per percent at 1.8 V. The mismatch terms below are taken from the mismatch rows of the CI run of d91c2b8 (comparator extracted, array extracted) and added to each point's corner error. The runs of f7df4bd and a0eb754 took a new draw of every mismatch row, because the merged netlists lost their dummies and ngspice meets the devices in another order (design notes, section CI over its 45 minutes). In that draw the low pair's sigma reads 0.388 mV at fast, the mid-rail sigma 0.294 mV, the worst tap 0.0258 LSB and RL against RM 0.00046, which raise the mismatch sum at 1 kohm and fast from 0.67% to about 0.71%. The table was not recomputed, and `accuracy_mismatch` read 2.50% to 4.66% over its 6 samples in that draw.
 
 | term | 1 kohm, fast | 100 kohm, fast | 1 kohm, slow | from |
 |---|---|---|---|---|
@@ -185,7 +185,7 @@ The two worst accuracy points sit at the fast corner and read code 25 after a tr
 | mismatch terms in quadrature | 0.67% | 0.65% | 0.83% | |
 | corner and mismatch | 4.69% | 5.31% | 4.62% | against 8% |
 
-The RDAC terms use the worst tap of the worst sample at both codes, so they are bounds rather than 3-sigma figures. The whole channel with mismatch, in the `accuracy_mismatch` row, read 4.02% and 4.66% at the two fast points in every one of 6 samples, the same codes as without mismatch.
+The RDAC terms use the worst tap of the worst sample at both codes, so they are bounds rather than 3-sigma figures. In the d91c2b8 run the whole channel with mismatch, in the `accuracy_mismatch` row, read 4.02% and 4.66% at the two fast points in every one of 6 samples, the same codes as without mismatch.
 
 The architecture's error budget gives 0.2% to RDAC INL and 0.15% to RL against RM. The RDAC string's segments are 5.73 by 67.69 um and RL and RM are split into 64 and 100 units, which brings both terms inside their lines (design notes, sections RDAC INL over its mismatch budget and RL to RM spread over its mismatch budget). RL against RM sits at 0.15%, its line, on the drawn array (design notes, section RL against RM close to its row). The comparator's low pair is still the largest mismatch term, and the worst point keeps 2.7% of margin against 8%.
 
@@ -225,12 +225,16 @@ The nominal code is that of the typical range map without a trim. At the two pol
 
 | quantity | value | measured by |
 |---|---|---|
-| one two-step conversion (31.6 Mohm, tt, 16 clocks, high step), comparator, reference array and IDAC array extracted | 127.5 s of one core, over the 90 s budget | `signoff sim signoff/oshen_ladder.toml convert --corner tt --at rsense=31.6Meg`, CPU time that benches/channel.py prints for each ngspice run |
+| one two-step conversion (31.6 Mohm, tt, 16 clocks, high step) with the vernier in the RDAC and fine mode in the logic, against the commit before fine mode (4986858), side by side beside a CI run | 134.4 s and 123.5 s of one core, over the 90 s budget | `signoff sim signoff/oshen_ladder.toml convert --corner tt --at rsense=31.6Meg` in copies of a0eb754 and 4986858, started at the same moment |
+| one fine-mode conversion of 1 kohm (tt, 20 clocks) and its fine trim (12 clocks) | 174 s and 113 s of one core in the CI run of f7df4bd; 166 s for the conversion alone on a lightly loaded machine | `signoff sim signoff/oshen_ladder.toml fine --corner tt --at rsense=1k` |
+| the same two-step conversion, comparator, reference array and IDAC array extracted (commit d91c2b8) | 127.5 s of one core | `signoff sim signoff/oshen_ladder.toml convert --corner tt --at rsense=31.6Meg`, CPU time that benches/channel.py prints for each ngspice run |
 | the same conversion with the IDAC array alone extracted (commit ce1918e), in the same run | 107.0 s of one core | the same command in a copy of that commit, started at the same moment |
 | the same conversion before and after the top step (commits 4b89d1b and 7076781), side by side in one run | 96.4 s and 99.3 s of one core | the same command in two copies, started at the same moment |
 | the model bench at one corner (block simulations, level search, six conversions) | about 10.5 minutes of wall time with the reference array extracted | `signoff sim signoff/oshen_ladder.toml model --corner tt` |
 | `make sweep`, three corners one after another | about 10 minutes | `make sweep` |
 | the logic through the stock flow | 209 s wall, 264 s of CPU on 2 cores | `make flow` |
+| whole CI on 8 cores, fine mode added | 71.5 minutes (4,291 s), exit 0 and SIGNOFF PASS for all four configurations, every row and all four faults of the channel met; over the 45-minute limit on the same slow machine (the channel's rows 63.5 minutes, its faults 5.6 minutes) | `.ci/run` on a clean clone of commit a0eb754 |
+| the same, one commit earlier | 66.3 minutes, SIGNOFF FAIL on `top_settle` alone (a false operating point, mended in a0eb754): 59.0 minutes for the channel's rows, 4.6 minutes for its four faults, about 2.6 minutes before them, on a machine about half as fast as in the d91c2b8 run for the same deck run alone | `.ci/run` on a clean clone of commit f7df4bd |
 | whole CI on 8 cores | 46.7 minutes, over the 45-minute limit: 40.2 minutes are the rows of signoff/oshen_ladder.toml, 3.9 minutes its planted faults, and about 2 minutes the three drawn blocks' own configurations (39.8 minutes before the comparator and the array were drawn) | `.ci/run` on a clean clone of commit d91c2b8 |
 
 The conversion time is the CPU time that the operating system counts for the ngspice process, because ngspice's own `rusage` prints only the elapsed time. Even CPU time grows with the load on the machine, so two trees are compared only when they run side by side. The two drawn blocks add 19% to a conversion (the same code, 14, in both runs, with all eight cores busy). Before and after the top step the same conversion took 96.4 and 99.3 s with 2,542 and 2,541 accepted time points, so the top step itself costs about 3%. The rise from 64.6 to 105.7 s that the earlier timings showed came from the conditions of those two timings, which ran hours apart on differently loaded machines, not from the change. The 90 s budget of the architecture is missed and recorded here, and with it the 45 minutes that CI must stay within (signoff/pending lists it). Most of the time is the evaluation of the channel's MOSFETs at every Newton iteration, and the channel decks let ngspice bypass the devices that have settled (design notes, section Device bypass in the channel benches).

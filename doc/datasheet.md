@@ -188,9 +188,9 @@ The gain trim runs in fine mode too, with the same 1 Mohm at 27 C and 1.8 V, and
 |---|---|---|---|---|
 | fine DNL over the 16 vernier codes at the taps nearest 0.1, 0.5 and 0.9 VT (`rdac_fine_dnl`) | 0.25 fine step | 0.097 | 0.097 | 0.115 |
 | fine DNL at tap 0, no row | | 0.097 | 0.098 | 0.119 |
-| error at 1 kohm after a fine-mode trim, no mismatch (`fine_accuracy`) | 4% (3% aim) | 1.005% | 0.107% | 2.352% |
+| error at 1 kohm after a fine-mode trim, no mismatch (`fine_accuracy`) | 4% (3% aim) | +1.005% | -0.189% | -2.256% |
 
-The DNL comes from operating points of the schematic RDAC (`signoff sim signoff/oshen_ladder.toml rdac_fine --corner C`). The error at 1 kohm comes from one fine-mode trim and one 20-clock conversion per corner with the comparator, the array and the IDAC extracted, run at reltol 1e-4 without bypass before the sign-off run, which holds the row at the standard conversion's tolerances (`signoff sim signoff/oshen_ladder.toml fine --corner C --at rsense=1k`).
+The DNL comes from operating points of the schematic RDAC (`signoff sim signoff/oshen_ladder.toml rdac_fine --corner C`, and the same figures in the CI run of f7df4bd). The error at 1 kohm comes from one fine-mode trim and one 20-clock conversion per corner with the comparator, the array and the IDAC extracted, in the CI run of f7df4bd (`signoff sim signoff/oshen_ladder.toml fine --corner C --at rsense=1k` for one corner). The same conversions at reltol 1e-4 without bypass read +1.005%, +0.107% and -2.352% (design notes, section Fine-mode tolerances).
 
 A fine step is 0.44 mV at 1.8 V and 0.39 mV at 1.62 V. The comparator's input-referred noise estimate (0.052 to 0.084 mV rms) and the half width of its band of repeated decisions (0.02 to 0.12 mV) are each under a quarter of a fine step (0.10 to 0.11 mV). The fine-mode error per decade from the model, with and without the hub's temperature correction, has not been computed yet, and the other fine-mode points (`make fine`) have not been run.
 
@@ -214,9 +214,9 @@ The comparator compares SENSE with the RDAC tap in the divider steps and with VC
 
 | figure | limit | value | where |
 |---|---|---|---|
-| offset sigma, inputs at mid-rail (`comp_offset`) | at most 4 mV | 0.207 mV (0.299 mV alone in signoff/comparator.toml) | tt, 30 mismatch samples |
-| offset sigma, inputs at 0.1 VDD (`comp_offset_low`) | at most 0.5 mV | 0.374 mV at fast, 0.346 mV at tt, 0.330 mV at slow | 30 samples at each corner |
-| offset sigma, inputs at 0.9 VDD (`comp_offset_high`) | at most 0.5 mV | 0.314 mV at fast, 0.298 mV at tt, 0.293 mV at slow | 30 samples at each corner |
+| offset sigma, inputs at mid-rail (`comp_offset`) | at most 4 mV | 0.294 mV (0.294 mV alone in signoff/comparator.toml) | tt, 30 mismatch samples |
+| offset sigma, inputs at 0.1 VDD (`comp_offset_low`) | at most 0.5 mV | 0.388 mV at fast, 0.310 mV at tt, 0.280 mV at slow | 30 samples at each corner |
+| offset sigma, inputs at 0.9 VDD (`comp_offset_high`) | at most 0.5 mV | 0.444 mV at fast, 0.416 mV at tt, 0.406 mV at slow | 30 samples at each corner |
 | worst decision error over input levels 0 to VDD, no mismatch (`comp_sweep`) | at most 1 mV | 0.123 mV at fast, 0.045 mV at tt, 0.025 mV at slow | every corner |
 | input-referred noise, estimate from .noise (`comp_noise`) | at most 0.3 mV rms | 0.084 mV at fast, 0.065 mV at tt, 0.052 mV at slow | every corner, worst of 0.1, 0.5 and 0.9 VDD |
 | half width of the band in which it repeats its last decision | | 0.12 mV at tt, 0.02 mV at slow, 0.10 mV at fast | the model bench's level search at the channel's own tolerances, every corner, with the schematic comparator (not rerun on the drawn one) |
@@ -233,7 +233,7 @@ The comparator, the reference array and the IDAC's unit array are drawn in Magic
 
 | block | size | DRC (KLayout and Magic), LVS | own row | command |
 |---|---|---|---|---|
-| comparator | 206.7 by 626.8 um (129,551 um2), 4,315 fF of extracted wiring with the sidewall estimate | no error, match | offset sigma at mid-rail, 30 samples at tt, at most 4 mV: 0.299 mV | `signoff run signoff/comparator.toml` |
+| comparator | 206.7 by 626.8 um (129,551 um2), 4,315 fF of extracted wiring with the sidewall estimate | no error, match | offset sigma at mid-rail, 30 samples at tt, at most 4 mV: 0.294 mV | `signoff run signoff/comparator.toml` |
 | reference array | 259.6 by 367.5 um (95,515 um2), 420 units and 428 dummies | no error, match | RP against RM, deviation from 10.24 with 3 sigma, 100 samples at tt, within 0.2%: -0.097% to +0.096% | `signoff run signoff/refarray.toml` |
 | IDAC unit array | 156.6 by 118.2 um (18,556 um2), 766 units and 92 dummies | no error, match | current drop at 2 uA with its output at 1.2 V, below 2%: see below | `signoff run signoff/idac.toml` |
 
@@ -267,11 +267,11 @@ These rows of the sign-off run complete the figures above. All of them are met.
 | SENSE at each top-step decision from the third on against its settled value, 112.5 Mohm, first two decisions kept (`top_settle`) | at most 0.8 mV (an eighth of an LSB) | 0.488 mV (4.05 mV at the second decision, which every top-step sensor keeps) | slow |
 | error at 20 kohm and 2 Mohm, SENSE near 1.04 V (`accuracy_mid`) | at most 8% | 1.76% at 20 kohm | slow |
 | RDAC tap settling into the comparator, taps nearest 0.85 V and 1.07 V (`rdac_settle`) | at most 50 us | 34.4 us, at the 0.85 V tap | slow |
-| worst RDAC tap error over all taps (`rdac_inl`) | at most 0.037 LSB in every sample | 0.0089 to 0.0229 LSB | tt, 30 samples |
-| RL against RM, sigma over mean (`rl_rm_spread`) | at most 0.0005 | 0.00049 | tt, 100 samples |
-| off-switch leakage into SENSE at 10 Mohm (`rref_leak`) | at most 0.9 nA in every sample | 0.0023 to 0.0044 nA | fast, 30 samples |
+| worst RDAC tap error over all taps (`rdac_inl`) | at most 0.037 LSB in every sample | 0.0123 to 0.0258 LSB | tt, 30 samples |
+| RL against RM, sigma over mean (`rl_rm_spread`) | at most 0.0005 | 0.00046 | tt, 100 samples |
+| off-switch leakage into SENSE at 10 Mohm (`rref_leak`) | at most 0.9 nA in every sample | 0.0016 to 0.0041 nA | fast, 30 samples |
 | leakage of RP's two off switches into SENSE in the coarse step (`ent_leak`) | within 10 pA | -4.1 pA | fast |
-| RL's select switch against the 78 ohm that the range map holds for it, in percent of RL's path (`rl_select`) | within 0.3% | -0.004% (tt), +0.224% (slow), -0.091% (fast); 77.6, 100.6 and 68.8 ohm | every corner, run singly with `signoff sim signoff/oshen_ladder.toml ref_select --corner C` |
+| RL's select switch against the 78 ohm that the range map holds for it, in percent of RL's path (`rl_select`) | within 0.3% | -0.004% (tt), +0.224% (slow), -0.091% (fast); 77.6, 100.6 and 68.8 ohm | every corner |
 | current out of SENSE near VDD in the top step, open sensor (`sense_leak`) | within 0.5 nA | -0.000035 nA | fast |
 | resistance error of the model at 3.16 and 31.6 kohm, where RL sets the reading (`model_spot`) | at most 8% | 3.65% | fast |
 
