@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases on paper. A second reading of the plan and the specification added cases 11 to 13. A later change to the plan (wider RDAC segments, RL and RM split into more units, a NOR set-reset latch behind inverters in the comparator, and device bypass in the channel benches) was reviewed the same way, with the specification and the changed plan only, and added cases 14 to 19. The top step for sensors above about 63 Mohm was reviewed the same way before it was built, with the specification, the changed plan and the built design's figures, and added cases T1 to T5. A review of the built design's netlists and benches added cases R1 to R8, each a weakness of a bench rather than of the plan. Drawing the comparator and the reference array was reviewed the same way before design work, with the built design's netlists and figures, and added cases D1 to D7 and three repairs of the landed design, P1 to P3. Fine mode was reviewed the same way before design work and added cases F1 to F5. The table keeps each finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where no run covers a finding yet, the table says so.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, working concrete cases on paper. A second reading of the plan and the specification added cases 11 to 13. A later change to the plan (wider RDAC segments, RL and RM split into more units, a NOR set-reset latch behind inverters in the comparator, and device bypass in the channel benches) was reviewed the same way, with the specification and the changed plan only, and added cases 14 to 19. The top step for sensors above about 63 Mohm was reviewed the same way before it was built, with the specification, the changed plan and the built design's figures, and added cases T1 to T5. A review of the built design's netlists and benches added cases R1 to R9, each a weakness of a bench rather than of the plan. Drawing the comparator and the reference array was reviewed the same way before design work, with the built design's netlists and figures, and added cases D1 to D7 and three repairs of the landed design, P1 to P3. Fine mode was reviewed the same way before design work and added cases F1 to F5. The table keeps each finding with its failing case, its severity, the fix (or the reason for none) and the run that covers it. Where no run covers a finding yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Comments that the files contradicted: bias.sp called its ratio exact, rdac.sp named 0.85 V as the tree's weakest level against 1.07 V in case 12, and the datasheet said that VCM sees gates only.
      - bias.sp says that its 244 units correct a drain-voltage difference at tt only. Simulation puts the tree's weakest level at 0.85 V at slow (43.4 us against 20.1 us at 1.07 V), so rdac.sp keeps 0.85 V and rdac_settle now runs both taps. VCM's DC load through the reference select is given in the datasheet.
      - ``rdac_settle`` (slow, both taps); ``vcm_load`` (fast, operating points, no row).
+   * - R9
+     - minor
+     - The datasheet called 4.66% the worst error from 1 kohm to 10 Mohm, and did not say that its fine DNL omits the step into the next tap.
+     - Both statements narrowed.
+     - Documents only, no run.
    * - D1
      - serious, then narrowed
      - Top step, slow, 112.5 Mohm: the residual at a decision grows faster than C_SENSE, and the first two top-step decisions read 1.40 and 1.48 mV against the quarter-LSB line. Those two decisions are kept by every sensor that reaches the top step, and the decisions that can move a code read 0.34 mV.

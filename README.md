@@ -31,7 +31,7 @@ Every figure below comes from the sign-off runs of CI on clean clones of commits
 
 | row | limit | worst value | where |
 |---|---|---|---|
-| `accuracy`, resistance error after one gain trim, 1 kohm to 10 Mohm | at most 8% | 4.66% | fast, 100 kohm |
+| `accuracy`, resistance error after one gain trim, worst of the nine half-decade points from 1 kohm to 10 Mohm | at most 8% | 4.66% | fast, 100 kohm |
 | `range_flag`, flag at 3.16 times each power of ten | correct | correct at all 18 points | every corner |
 | `idac_drop`, extracted array, 2 uA at 1.2 V | below 2% | 0.0029% | fast process, 1.62 V, 0 C |
 | `comp_offset`, sigma at mid-rail, 30 samples, extracted comparator | at most 4 mV | 0.294 mV (0.294 mV in signoff/comparator.toml) | tt |
@@ -111,10 +111,10 @@ With FINE high at START, every divider step is followed by a four-bit vernier se
 
 | figure | limit | slow | tt | fast | run |
 |---|---|---|---|---|---|
-| fine DNL at the taps nearest 0.1, 0.5 and 0.9 VT (`rdac_fine_dnl`) | 0.25 fine step | 0.097 | 0.097 | 0.115 | `signoff sim signoff/oshen_ladder.toml rdac_fine --corner C`, schematic RDAC |
+| fine DNL within one tap's 16 fine codes, at the taps nearest 0.1, 0.5 and 0.9 VT (`rdac_fine_dnl`) | 0.25 fine step | 0.097 | 0.097 | 0.115 | `signoff sim signoff/oshen_ladder.toml rdac_fine --corner C`, schematic RDAC |
 | error at 1 kohm after a fine-mode trim (`fine_accuracy`) | 4% | +1.005% | -0.189% | -2.256% | the CI run of f7df4bd, comparator, array and IDAC extracted |
 
-The DNL comes from operating points of the schematic RDAC and agrees with the CI run of f7df4bd to the digits shown. The datasheet gives the range map, the trim and the open items of fine mode.
+The DNL comes from operating points of the schematic RDAC and agrees with the CI run of f7df4bd to the digits shown. The step from fine code 15 into the next tap is larger and is not in the figure (datasheet, section Fine mode). The datasheet gives the range map, the trim and the open items of fine mode.
 
 ### Blocks
 
@@ -172,7 +172,7 @@ The plots are written by `make layout-plot` (doc/plot_layout.py) from the GDS fi
 
 ## Error budget
 
-The two worst accuracy points sit at the fast corner and read code 25 after a trim at code 137: 1 kohm in the low step (-4.02%) and 100 kohm in the coarse step (-4.66%). There a tap at x = 25.5/256 of VT moves by 1.78 mV for each percent of sensor resistance. The error budget of the architecture placed its most sensitive point at 1 kohm and slow, which reads code 21 after a trim at code 120, at 1.25 mV per percent. The trim tap moves by 4.5 mV per percent at 1.8 V. The mismatch terms below are taken from the mismatch rows of the CI run of d91c2b8 (comparator extracted, array extracted) and added to each point's corner error. The runs of f7df4bd and a0eb754 took a new draw of every mismatch row, because the merged netlists lost their dummies and ngspice meets the devices in another order (design notes, section CI over its 45 minutes). In that draw the low pair's sigma reads 0.388 mV at fast, the mid-rail sigma 0.294 mV, the worst tap 0.0258 LSB and RL against RM 0.00046, which raise the mismatch sum at 1 kohm and fast from 0.67% to about 0.71%. The table was not recomputed, and `accuracy_mismatch` read 2.50% to 4.66% over its 6 samples in that draw.
+The two worst of the accuracy bench's nine points sit at the fast corner and read code 25 after a trim at code 137: 1 kohm in the low step (-4.02%) and 100 kohm in the coarse step (-4.66%). There a tap at x = 25.5/256 of VT moves by 1.78 mV for each percent of sensor resistance. The error budget of the architecture placed its most sensitive point at 1 kohm and slow, which reads code 21 after a trim at code 120, at 1.25 mV per percent. The trim tap moves by 4.5 mV per percent at 1.8 V. The mismatch terms below are taken from the mismatch rows of the CI run of d91c2b8 (comparator extracted, array extracted) and added to each point's corner error. The runs of f7df4bd and a0eb754 took a new draw of every mismatch row, because the merged netlists lost their dummies and ngspice meets the devices in another order (design notes, section CI over its 45 minutes). In that draw the low pair's sigma reads 0.388 mV at fast, the mid-rail sigma 0.294 mV, the worst tap 0.0258 LSB and RL against RM 0.00046, which raise the mismatch sum at 1 kohm and fast from 0.67% to about 0.71%. The table was not recomputed, and `accuracy_mismatch` read 2.50% to 4.66% over its 6 samples in that draw.
 
 | term | 1 kohm, fast | 100 kohm, fast | 1 kohm, slow | from |
 |---|---|---|---|---|
@@ -187,7 +187,7 @@ The two worst accuracy points sit at the fast corner and read code 25 after a tr
 
 The RDAC terms use the worst tap of the worst sample at both codes, so they are bounds rather than 3-sigma figures. In the d91c2b8 run the whole channel with mismatch, in the `accuracy_mismatch` row, read 4.02% and 4.66% at the two fast points in every one of 6 samples, the same codes as without mismatch.
 
-The architecture's error budget gives 0.2% to RDAC INL and 0.15% to RL against RM. The RDAC string's segments are 5.73 by 67.69 um and RL and RM are split into 64 and 100 units, which brings both terms inside their lines (design notes, sections RDAC INL over its mismatch budget and RL to RM spread over its mismatch budget). RL against RM sits at 0.15%, its line, on the drawn array (design notes, section RL against RM close to its row). The comparator's low pair is still the largest mismatch term, and the worst point keeps 2.7% of margin against 8%.
+The architecture's error budget gives 0.2% to RDAC INL and 0.15% to RL against RM. The RDAC string's segments are 5.73 by 67.69 um and RL and RM are split into 64 and 100 units, which brings both terms inside their lines (design notes, sections RDAC INL over its mismatch budget and RL to RM spread over its mismatch budget). RL against RM sits at 0.15%, its line, on the drawn array (design notes, section RL against RM close to its row). The comparator's low pair is still the largest mismatch term, and the worst of the nine points keeps 2.7% of margin against 8%. Between the points a sensor just below a code edge reads up to half a code further from its value (datasheet, section Accuracy), so the margin there is smaller.
 
 ## Crossed corners
 

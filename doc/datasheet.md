@@ -7,7 +7,7 @@ Below about 15 Mohm the sensor and an on-chip poly reference form a divider from
 | quantity | value | conditions |
 |---|---|---|
 | sensor range | 100 ohm to above 1 Gohm | flag 7 marks a short, and flag 6 with code 255 an open sensor |
-| resistance error after one gain trim | within 4.66% on transistors (limit 8%) | 1 kohm to 10 Mohm, 1.62 to 1.98 V, 0 to 70 C |
+| resistance error after one gain trim | within 4.66% at the nine half-decade points on transistors (fast, 100 kohm), and within the 8% limit between them | 1 kohm to 10 Mohm, 1.62 to 1.98 V, 0 to 70 C |
 | resistance error at 112.5 Mohm | within 4.91% on transistors (stretch limit 10%) | top step, 1.62 to 1.98 V, 0 to 70 C |
 | result | 3-bit range flag and 8-bit code | |
 | conversion time | 8 or 16 clocks | 8 or 16 ms at the 1 kHz clock |
@@ -156,7 +156,7 @@ Between those points the real-number model carries the error, with its parameter
 | 100 Mohm to 1 Gohm | +20.1% at 871 Mohm | +22.2% at 955 Mohm | -16.1% at 759 Mohm | slow |
 | 112.5 Mohm (top step) | +0.005%, code 234 | +1.21%, code 232 | -4.91%, code 236 | fast |
 
-The table comes from a run of `make sweep` before the comparator and the reference array were drawn, and was not rerun. From 1 kohm to 10 Mohm it gives 2.55% at tt, 3.79% at slow and 4.77% at fast, and the sign-off run on the drawn blocks (`model_sweep`) gave 2.69%, 3.79% and 4.77% against 8%. The model agrees with the transistors within one code at six sensors from 100 kohm to 1 Mohm at every corner (`model`), and its sweep follows the transistor points in the plot below. Above 10 Mohm and below 1 kohm the sweep is a record, not a limit, and its failures there are listed with their cause below.
+The table gives the worst of the swept sensors. A sensor just below a code edge reads up to half a code further from its value, and half a code is at most 2.4% of the sensor from 1 kohm to 10 Mohm on the nominal range map. The table comes from a run of `make sweep` before the comparator and the reference array were drawn, and was not rerun. From 1 kohm to 10 Mohm it gives 2.55% at tt, 3.79% at slow and 4.77% at fast. The sign-off run of d91c2b8 on the drawn blocks (`model_sweep`) gave 2.69%, 3.79% and 4.77% against 8%, and the run of f7df4bd, with the vernier, 2.69% at tt and 4.97% at fast. The model agrees with the transistors within one code at six sensors from 100 kohm to 1 Mohm at every corner (`model`), and its sweep follows the transistor points in the plot below. Above 10 Mohm and below 1 kohm the sweep is a record, not a limit, and its failures there are listed with their cause below.
 
 ![Resistance error against sensor resistance](accuracy.png)
 
@@ -186,11 +186,11 @@ The gain trim runs in fine mode too, with the same 1 Mohm at 27 C and 1.8 V, and
 
 | figure | limit | slow | tt | fast |
 |---|---|---|---|---|
-| fine DNL over the 16 vernier codes at the taps nearest 0.1, 0.5 and 0.9 VT (`rdac_fine_dnl`) | 0.25 fine step | 0.097 | 0.097 | 0.115 |
-| fine DNL at tap 0, no row | | 0.097 | 0.098 | 0.119 |
+| fine DNL within one tap's 16 fine codes, at the taps nearest 0.1, 0.5 and 0.9 VT (`rdac_fine_dnl`) | 0.25 fine step | 0.097 | 0.097 | 0.115 |
+| fine DNL within tap 0's 16 fine codes, no row | | 0.097 | 0.098 | 0.119 |
 | error at 1 kohm after a fine-mode trim, no mismatch (`fine_accuracy`) | 4% (3% aim) | +1.005% | -0.189% | -2.256% |
 
-The DNL comes from operating points of the schematic RDAC (`signoff sim signoff/oshen_ladder.toml rdac_fine --corner C`, and the same figures in the CI run of f7df4bd). The error at 1 kohm comes from one fine-mode trim and one 20-clock conversion per corner with the comparator, the array and the IDAC extracted, in the CI run of f7df4bd (`signoff sim signoff/oshen_ladder.toml fine --corner C --at rsense=1k` for one corner). The same conversions at reltol 1e-4 without bypass read +1.005%, +0.107% and -2.352% (design notes, section Fine-mode tolerances).
+The DNL comes from operating points of the schematic RDAC (`signoff sim signoff/oshen_ladder.toml rdac_fine --corner C`, and the same figures in the CI run of f7df4bd). Each DNL figure takes the 15 steps within one tap against 1/16 of that tap's segment. The step from fine code 15 of one tap to fine code 0 of the next is larger and is not in the figures, because each vernier section falls short of its weight by its switch's resistance and the four shortfalls add up at code 15. The error at 1 kohm comes from one fine-mode trim and one 20-clock conversion per corner with the comparator, the array and the IDAC extracted, in the CI run of f7df4bd (`signoff sim signoff/oshen_ladder.toml fine --corner C --at rsense=1k` for one corner). The same conversions at reltol 1e-4 without bypass read +1.005%, +0.107% and -2.352% (design notes, section Fine-mode tolerances).
 
 A fine step is 0.44 mV at 1.8 V and 0.39 mV at 1.62 V. The comparator's input-referred noise estimate (0.052 to 0.084 mV rms) and the half width of its band of repeated decisions (0.02 to 0.12 mV) are each under a quarter of a fine step (0.10 to 0.11 mV). The fine-mode error per decade from the model, with and without the hub's temperature correction, has not been computed yet, and the other fine-mode points (`make fine`) have not been run.
 
