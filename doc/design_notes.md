@@ -307,6 +307,8 @@ The clean-clone CI run of d91c2b8 took 46.7 minutes on 8 cores, against 39.8 min
 
 The CI run of f7df4bd, with these cuts and with fine mode added (three fine-mode trims and conversions, the vernier's DNL bench at three corners and its planted fault), took 66.3 minutes: 59.0 minutes for the channel's rows, 4.6 minutes for its four faults and about 2.6 minutes before them. The machine was slower that afternoon than in the d91c2b8 run: a deck that took 24.6 s alone in the morning took 45 to 51 s alone in the afternoon, with no other work on the machine, and the accuracy bench's trim conversion at tt took 62 s of wall time under full load in the d91c2b8 run against 74 to 88 s of CPU in this one, of which the vernier accounts for about 9%. The CI time is therefore still open, and a clean-clone run on an unloaded machine of the morning's speed is needed to tell what the cuts gained.
 
+The clean-clone run of debc84e, with the circuits of a0eb754 and documents changed only, took 18.5 minutes (1,113 s): 983 s for the channel's rows and 72 s for its faults. That is within the 45 minutes and the 30-minute aim, and it shows that the 71.5 minutes of the a0eb754 run came mostly from the machine's speed that afternoon.
+
 Leaving the dummies out also changed the order in which ngspice meets the remaining devices, so every mismatch row now takes a new draw of the same distribution. In the CI run of f7df4bd comp_offset read 0.294 mV (0.207 mV before, and 0.294 mV in signoff/comparator.toml, which takes the same draw now), comp_offset_low 0.280 to 0.388 mV and comp_offset_high 0.406 to 0.444 mV over the three corners (0.293 to 0.374 mV before), rdac_inl 0.0123 to 0.0258 LSB and rl_rm_spread 0.000462. Every one is within its row. The edge offsets at fast now sit above the 0.40 mV that the drawn comparator was designed to, and 30 samples estimate a sigma only to about 13%, so the two draws differ by about two of those standard errors at the high edge.
 
 ## RDAC vernier
